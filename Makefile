@@ -6,13 +6,22 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 export PDK_ROOT PDK
 
+PYTHON   ?= python3
 CELLS    := synapse input_select membrane comparator oneshot trim_dac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+CONFIG   := signoff/alkif.toml
 
 XSCHEM   := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all netlist
-all: netlist
+.PHONY: all views netlist neuron test unit signoff clean
+
+#------------------------------------------------------------------------------
+# Views and the neuron at typical
+#------------------------------------------------------------------------------
+
+all: views neuron
+
+views: netlist cosim
 
 netlist: $(NETLISTS)
 
@@ -20,3 +29,25 @@ build/xschem/%.spice: xschem/%.sch xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+neuron: views
+	signoff sim $(CONFIG) transfer --corner tt | grep -E 'transfer tt|rate_'
+
+#------------------------------------------------------------------------------
+# Tests and sign-off
+#------------------------------------------------------------------------------
+
+test: unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff: views
+	signoff run $(CONFIG)
+	@echo "Open items (signoff/pending):"
+	@cat signoff/pending
+
+clean:
+	rm -rf build
+
+include rtl/rtl.mk

@@ -1,0 +1,35 @@
+*------------------------------------------------------------------------------
+* fixture.spice   Neuron with its bench sources and loads
+*------------------------------------------------------------------------------
+* Each bench adds its pixel sink ipix (node iin) and drives the logic-side
+* nodes cal_d and code5_d .. code0_d.
+
+.param vref = 1.0
+.param ical = 2u
+
+* supplies and references (vddl feeds the bench logic and loads only)
+vdd    vdd   0 {vdd}
+vddl   vddl  0 {vdd}
+vrefs  vrefs 0 {vref}
+rref   vrefs vref 100
+ibias  ibias 0 1u
+
+* column line and calibration line
+cpix   iin   0 1p
+ical   ical  0 {ical}
+ccal   ical  0 0.2p
+
+* logic outputs through kit buffers
+xbcal  cal_d   0 0 vddl vddl cal   sky130_fd_sc_hd__buf_2
+xbc5   code5_d 0 0 vddl vddl code5 sky130_fd_sc_hd__buf_2
+xbc4   code4_d 0 0 vddl vddl code4 sky130_fd_sc_hd__buf_2
+xbc3   code3_d 0 0 vddl vddl code3 sky130_fd_sc_hd__buf_2
+xbc2   code2_d 0 0 vddl vddl code2 sky130_fd_sc_hd__buf_2
+xbc1   code1_d 0 0 vddl vddl code1 sky130_fd_sc_hd__buf_2
+xbc0   code0_d 0 0 vddl vddl code0 sky130_fd_sc_hd__buf_2
+
+* neuron
+xdut   vdd 0 vref ibias iin ical cal code5 code4 code3 code2 code1 code0 spike alkif_neuron
+
+* spike load
+xload  spike 0 0 vddl vddl spike_b sky130_fd_sc_hd__inv_1

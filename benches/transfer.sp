@@ -1,0 +1,66 @@
+* ALKIF transfer: untrimmed rate at fixed trim codes
+*------------------------------------------------------------------------------
+* transfer.sp   Untrimmed rate and trim reach
+*------------------------------------------------------------------------------
+
+.include ../spice/alkif_neuron.spice
+.include fixture.spice
+
+.param ipix = 1u
+.param code = 32
+
+* pixel sink
+ipix   iin 0 {ipix}
+
+* static logic levels
+vcal   cal_d   0 0
+vc5    code5_d 0 {vdd * floor(code / 32)}
+vc4    code4_d 0 {vdd * (floor(code / 16) - 2 * floor(code / 32))}
+vc3    code3_d 0 {vdd * (floor(code / 8) - 2 * floor(code / 16))}
+vc2    code2_d 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
+vc1    code1_d 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
+vc0    code0_d 0 {vdd * (code - 2 * floor(code / 2))}
+
+.ic v(xdut.vmem) = 0
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(spike)
+
+* code 32 at 1, 2 and 5 uA
+alterparam code = 32
+alterparam ipix = 1u
+reset
+tran 1n 8u
+wrdata transfer_c32_1u.txt v(spike)
+
+alterparam ipix = 2u
+reset
+tran 1n 4u
+wrdata transfer_c32_2u.txt v(spike)
+
+alterparam ipix = 5u
+reset
+tran 1n 2u
+wrdata transfer_c32_5u.txt v(spike)
+
+* code 32 at 100 nA
+alterparam ipix = 0.1u
+reset
+tran 10n 45u
+wrdata transfer_c32_100n.txt v(spike)
+
+* trim reach at 2 uA
+alterparam ipix = 2u
+alterparam code = 0
+reset
+tran 1n 4u
+wrdata transfer_c0_2u.txt v(spike)
+
+alterparam code = 63
+reset
+tran 1n 4u
+wrdata transfer_c63_2u.txt v(spike)
+.endc
+.end
