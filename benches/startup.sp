@@ -1,0 +1,36 @@
+* ALKIF startup: calibration from reset release, then the rate at 1 uA
+*------------------------------------------------------------------------------
+* startup.sp   Calibration time and calibrated rate at 1 uA
+*------------------------------------------------------------------------------
+* Reset is released with VMEM just below threshold, so the first spike comes
+* as the calibration current is switched in. The pixel gives 1 uA, 100 nA or
+* 5 uA before release and steps to 1 uA at 5 us, while it is parked.
+
+.include ../spice/alkif_neuron.spice
+.include fixture.spice
+.include logic.spice
+
+.param irelease = 1u
+.param trelease = 100n
+.param vmem0    = {0.49 - irelease * trelease / 2p}
+
+ipix   iin 0 pwl(0 {irelease} 5u {irelease} 5.1u 1u)
+
+* reset from the bench through 50 ohm
+vrst   rst_src 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
+rrst   rst_src rst_a 50
+crst   rst_a 0 1p
+
+.ic v(xdut.vmem) = {vmem0}
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(spike) v(rst_a) v(done_a) v(fail_a) v(cal_d) v(code5_d) v(code4_d) v(code3_d) v(code2_d) v(code1_d) v(code0_d)
+
+alterparam irelease = 1u
+reset
+tran 1n 27u 0 2n
+wrdata startup_1u.txt v(spike) v(rst_a) v(done_a) v(fail_a) v(code5_d) v(code4_d) v(code3_d) v(code2_d) v(code1_d) v(code0_d)
+.endc
+.end
