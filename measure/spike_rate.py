@@ -69,7 +69,7 @@ def column(table, name, path="table"):
 def midpoint(values):
     low, high = min(values), max(values)
     if high - low < MIN_SWING_V:
-        raise MeasurementError(f"the signal swings only {high - low:.3f} V, so it holds no spikes")
+        raise MeasurementError(f"the signal swings only {high - low:.3f} V, so it never switches")
     return (low + high) / 2
 
 

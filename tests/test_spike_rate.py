@@ -102,7 +102,7 @@ def test_bad_tables_fail(name, message):
 
 def test_flat_record_holds_no_spikes():
     table = sr.read_table(CASES / "spike_none.txt")
-    with pytest.raises(sr.MeasurementError, match="no spikes"):
+    with pytest.raises(sr.MeasurementError, match="never switches"):
         sr.rising_edges(table["time"], table["v(spike)"])
 
 

@@ -1,0 +1,34 @@
+* ALKIF conversion: calibrated rate at 5 uA, 1 uA, 10 uA and 100 nA
+*------------------------------------------------------------------------------
+* conversion.sp   Calibrated rate error after start-up
+*------------------------------------------------------------------------------
+* Calibration runs as in the startup bench. The pixel then steps at fixed
+* times after the 20 us start-up limit. The post script finds the steps from
+* the pixel current and measures each level from its second spike (fourth
+* at 100 nA, where two successive periods must also agree within 0.2 %).
+
+.include ../spice/alkif_neuron.spice
+.include fixture.spice
+.include logic.spice
+
+.param trelease = 100n
+
+* pixel sink, sensed for the post script
+vpix   iin pixs 0
+ipix   pixs 0 pwl(0 1u  21u 1u  21.1u 5u  23u 5u  23.1u 1u  30u 1u  30.1u 10u  31u 10u  31.1u 0.1u)
+
+* reset from the bench through 50 ohm
+vrst   rst_src 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
+rrst   rst_src rst_a 50
+crst   rst_a 0 1p
+
+.ic v(xdut.vmem) = 0.44
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(spike) v(rst_a) v(done_a) v(fail_a) i(vpix)
+tran 1n 100u 0 2n
+wrdata conversion.txt v(spike) v(rst_a) v(done_a) v(fail_a) i(vpix)
+.endc
+.end

@@ -1,0 +1,79 @@
+#------------------------------------------------------------------------------
+# conversion.py   Figures of the conversion bench
+#------------------------------------------------------------------------------
+"""Calibrated rate error at each pixel level after calibration.
+
+Reads conversion.txt from $SIGNOFF_DIR (or the folder given). The pixel
+levels and step times are taken from the recorded pixel current, i(vpix).
+"""
+
+import os
+import sys
+from pathlib import Path
+
+from measure import spike_rate as sr
+
+STEP_REL    = 0.01            # a change of 1 % starts a new level
+SLOW_BELOW  = 0.2e-6          # levels this low are measured from the fourth spike
+SLOW_AGREE  = 0.2             # and two successive periods must agree, %
+
+
+def levels(times, current):
+    """[(start, end, level)] of the flat stretches of the pixel current."""
+    found, start = [], 0
+    for index in range(1, len(times)):
+        if abs(current[index] - current[start]) > STEP_REL * abs(current[start]):
+            found.append((times[start], times[index - 1], current[start]))
+            start = index
+            # skip the ramp of the step itself
+            while start + 1 < len(times) and abs(current[start + 1] - current[start]) > 1e-4 * abs(current[start]):
+                start += 1
+    found.append((times[start], times[-1], current[start]))
+    return [(begin, end, level) for begin, end, level in found if end > begin]
+
+
+def label(current):
+    return f"{current * 1e9:.0f}n" if current < 1e-6 else f"{current * 1e6:.0f}u"
+
+
+def figures(path):
+    table = sr.read_table(path)
+    times = table["time"]
+    done = sr.first_rise(times, sr.column(table, "v(done_a)", path))
+    fail = sr.column(table, "v(fail_a)", path)[-1] > 0.5 * max(sr.column(table, "v(rst_a)", path))
+    edges = sr.rising_edges(times, sr.column(table, "v(spike)", path))
+
+    found = []
+    for begin, end, level in levels(times, sr.column(table, "i(vpix)", path)):
+        if end <= done:
+            continue
+        if level <= 0:
+            raise sr.MeasurementError(f"{path}: pixel level {level} A after done")
+        slow = level < SLOW_BELOW
+        after = max(begin, done)
+        rate = sr.spike_rate([edge for edge in edges if edge <= end], after=after,
+                             skip=3 if slow else 1, periods=2 if slow else 4,
+                             agree_pct=SLOW_AGREE if slow else None)
+        found.append((label(level), rate, sr.rate_error_pct(rate, level)))
+    if not found:
+        raise sr.MeasurementError(f"{path}: no pixel level after done")
+    return int(fail), found
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        fail, found = figures(folder / "conversion.txt")
+    except sr.MeasurementError as error:
+        print(f"conversion: {error}", file=sys.stderr)
+        return 1
+    print(f"cal_fail = {fail}")
+    for name, rate, error in found:
+        print(f"rate_{name}_hz = {rate:.6e}")
+        print(f"error_{name}_pct = {error:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

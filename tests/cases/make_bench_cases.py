@@ -1,0 +1,105 @@
+#------------------------------------------------------------------------------
+# make_bench_cases.py   Writes startup and conversion test tables
+#------------------------------------------------------------------------------
+"""Writes tests/cases/startup/ and tests/cases/conversion*/, tables in the
+form that benches/startup.sp and benches/conversion.sp write, with known
+calibration times, codes and rates.
+
+Run from the repository root: python3 tests/cases/make_bench_cases.py
+The tables are committed with this script.
+"""
+
+from pathlib import Path
+
+HERE  = Path(__file__).parent
+HIGH  = 1.8
+EDGE  = 0.1e-9
+WIDTH = 1.5e-9
+
+
+def pulses(starts):
+    """(time, level) corners of spikes that start rising at `starts`."""
+    rows = []
+    for start in starts:
+        rows += [(start, 0.0), (start + EDGE, HIGH), (start + EDGE + WIDTH, HIGH), (start + 2 * EDGE + WIDTH, 0.0)]
+    return rows
+
+
+def step(at):
+    return [(at, 0.0), (at + EDGE, HIGH)]
+
+
+def level_at(corners, time, before=0.0):
+    """Piecewise-linear value of `corners` at `time`."""
+    value = before
+    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
+        if t0 <= time <= t1:
+            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
+        if time > t1:
+            value = v1
+    return value
+
+
+def write(path, columns, stop):
+    """columns: {name: corners}; every corner time becomes a row."""
+    times = sorted({0.0, stop} | {time for corners in columns.values() for time, _ in corners})
+    lines = [" time  " + "  ".join(columns)]
+    for time in times:
+        lines.append(" " + "  ".join(f"{value:.10e}" for value in
+                                     [time] + [level_at(corners, time) for corners in columns.values()]))
+    path.parent.mkdir(exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+def train(start, period, count):
+    return [start + k * period for k in range(count)]
+
+
+#------------------------------------------------------------------------------
+# Startup: release at 0.1 us, done at 15.1 us with code 22, then 1 uA 2 % fast
+#------------------------------------------------------------------------------
+
+done = 15.1e-6
+spikes = train(0.2e-6, 0.5e-6, 30) + [done + 0.03e-6] + train(done + 0.83e-6, 1 / 1.02e6, 6)
+code = 0b010110
+columns = {
+    "v(spike)":  pulses(sorted(s for s in spikes if s < done) + sorted(s for s in spikes if s > done)),
+    "v(rst_a)":  step(0.1e-6),
+    "v(done_a)": step(done),
+    "v(fail_a)": [(0.0, 0.0)],
+}
+for bit in range(5, -1, -1):
+    columns[f"v(code{bit}_d)"] = [(0.0, HIGH if bit == 5 else 0.0), (done, HIGH if code >> bit & 1 else 0.0)]
+write(HERE / "startup" / "startup_1u.txt", columns, done + 8e-6)
+
+#------------------------------------------------------------------------------
+# Conversion: done at 15 us, then 5 uA -2 %, 1 uA +1 %, 10 uA +3 %, 100 nA -1 %
+#------------------------------------------------------------------------------
+
+def conversion(name, slow_periods):
+    done = 15e-6
+    plan = [(0.0, 21e-6, 1e-6, 1.0), (21.1e-6, 23e-6, 5e-6, 0.98), (23.1e-6, 30e-6, 1e-6, 1.01),
+            (30.1e-6, 31e-6, 10e-6, 1.03), (31.1e-6, 31.1e-6 + sum(slow_periods) + 2e-6, 0.1e-6, None)]
+    current, spikes = [], []
+    for begin, end, level, gain in plan:
+        current += [(begin, level), (end, level)]
+        if gain is None:
+            time = begin + 0.3e-6
+            for period in slow_periods:
+                spikes.append(time)
+                time += period
+            spikes.append(time)
+        else:
+            first = max(begin, done) + 0.02e-6
+            spikes += [s for s in train(first, 1 / (gain * level * 1e12), 200) if s < end]
+    write(HERE / name / "conversion.txt", {
+        "v(spike)":  pulses(spikes),
+        "v(rst_a)":  step(0.1e-6),
+        "v(done_a)": step(done),
+        "v(fail_a)": [(0.0, 0.0)],
+        "i(vpix)":   current,
+    }, plan[-1][1])
+
+
+conversion("conversion", [1 / (0.99 * 0.1e6)] * 6)
+conversion("conversion_settling", [1 / (0.99 * 0.1e6) * (1 + 0.01 * k) for k in range(6)])
