@@ -11,6 +11,12 @@
 .include fixture.spice
 .include logic.spice
 
+* supplies and references (vddl feeds the bench logic and loads only)
+vdd    vdd   0 {vdd}
+vddl   vddl  0 {vdd}
+vrefs  vrefs 0 {vref}
+ibias  ibias 0 1u
+
 .param trelease = 100n
 
 * pixel sink, sensed for the post script

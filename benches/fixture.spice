@@ -1,18 +1,15 @@
 *------------------------------------------------------------------------------
 * fixture.spice   Neuron with its bench sources and loads
 *------------------------------------------------------------------------------
-* Each bench adds its pixel sink ipix (node iin) and drives the logic-side
+* Each bench adds its supplies vdd and vddl, its reference vrefs and bias
+* sink ibias, its pixel sink ipix (node iin), and drives the logic-side
 * nodes cal_d and code5_d .. code0_d.
 
 .param vref = 1.0
 .param ical = 2u
 
-* supplies and references (vddl feeds the bench logic and loads only)
-vdd    vdd   0 {vdd}
-vddl   vddl  0 {vdd}
-vrefs  vrefs 0 {vref}
+* reference source resistance
 rref   vrefs vref 100
-ibias  ibias 0 1u
 
 * column line and calibration line
 cpix   iin   0 1p

@@ -10,6 +10,12 @@
 .include fixture.spice
 .include logic.spice
 
+* supplies and references (vddl feeds the bench logic and loads only)
+vdd    vdd   0 {vdd}
+vddl   vddl  0 {vdd}
+vrefs  vrefs 0 {vref}
+ibias  ibias 0 1u
+
 .param irelease = 1u
 .param trelease = 100n
 .param vmem0    = {0.49 - irelease * trelease / 2p}
@@ -32,5 +38,15 @@ alterparam irelease = 1u
 reset
 tran 1n 27u 0 2n
 wrdata startup_1u.txt v(spike) v(rst_a) v(done_a) v(fail_a) v(code5_d) v(code4_d) v(code3_d) v(code2_d) v(code1_d) v(code0_d)
+
+alterparam irelease = 0.1u
+reset
+tran 1n 27u 0 2n
+wrdata startup_100n.txt v(spike) v(rst_a) v(done_a) v(fail_a) v(code5_d) v(code4_d) v(code3_d) v(code2_d) v(code1_d) v(code0_d)
+
+alterparam irelease = 5u
+reset
+tran 1n 27u 0 2n
+wrdata startup_5u.txt v(spike) v(rst_a) v(done_a) v(fail_a) v(code5_d) v(code4_d) v(code3_d) v(code2_d) v(code1_d) v(code0_d)
 .endc
 .end

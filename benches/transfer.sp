@@ -6,6 +6,12 @@
 .include ../spice/alkif_neuron.spice
 .include fixture.spice
 
+* supplies and references (vddl feeds the bench logic and loads only)
+vdd    vdd   0 {vdd}
+vddl   vddl  0 {vdd}
+vrefs  vrefs 0 {vref}
+ibias  ibias 0 1u
+
 .param ipix = 1u
 .param code = 32
 

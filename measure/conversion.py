@@ -32,10 +32,6 @@ def levels(times, current):
     return [(begin, end, level) for begin, end, level in found if end > begin]
 
 
-def label(current):
-    return f"{current * 1e9:.0f}n" if current < 1e-6 else f"{current * 1e6:.0f}u"
-
-
 def figures(path):
     table = sr.read_table(path)
     times = table["time"]
@@ -54,7 +50,7 @@ def figures(path):
         rate = sr.spike_rate([edge for edge in edges if edge <= end], after=after,
                              skip=3 if slow else 1, periods=2 if slow else 4,
                              agree_pct=SLOW_AGREE if slow else None)
-        found.append((label(level), rate, sr.rate_error_pct(rate, level)))
+        found.append((sr.current_label(level), rate, sr.rate_error_pct(rate, level)))
     if not found:
         raise sr.MeasurementError(f"{path}: no pixel level after done")
     return int(fail), found

@@ -130,6 +130,11 @@ def rate_error_pct(rate_hz, current_a, gain=GAIN_HZ_PER_A):
     return (rate_hz / (gain * current_a) - 1) * 100
 
 
+def current_label(current_a):
+    """Short name of a pixel current in figure names: 100n, 1u, 5u."""
+    return f"{current_a * 1e9:.0f}n" if current_a < 1e-6 else f"{current_a * 1e6:.0f}u"
+
+
 def charge_per_spike(rate_hz, current_a):
     """Charge a spike, Q = I * T."""
     if not rate_hz > 0:

@@ -1,13 +1,15 @@
 #------------------------------------------------------------------------------
 # startup.py   Figures of the startup bench
 #------------------------------------------------------------------------------
-"""Calibration time from reset release and the calibrated rate at 1 uA.
+"""Calibration time from reset release and the calibrated rate.
 
 Reads every startup_*.txt table that benches/startup.sp writes into
 $SIGNOFF_DIR (or the folder given) and prints one set of figures a table,
-under the same names, so that each is judged.
+under the same names, so that each is judged. The powerup bench uses the
+same figures with its own tables and pixel current.
 """
 
+import argparse
 import os
 import sys
 from pathlib import Path
@@ -15,7 +17,6 @@ from pathlib import Path
 from measure import spike_rate as sr
 
 CODE_BITS = ["v(code5_d)", "v(code4_d)", "v(code3_d)", "v(code2_d)", "v(code1_d)", "v(code0_d)"]
-RATE_CURRENT_A = 1e-6
 
 
 def final_code(table, path):
@@ -30,7 +31,7 @@ def final_code(table, path):
     return code
 
 
-def figures(path, skip=1, periods=4):
+def figures(path, current=1e-6, skip=1, periods=4):
     table = sr.read_table(path)
     times = table["time"]
     release = sr.first_rise(times, sr.column(table, "v(rst_a)", path))
@@ -42,25 +43,31 @@ def figures(path, skip=1, periods=4):
         "cal_time_us":  (done - release) * 1e6,
         "cal_code":     final_code(table, path),
         "cal_fail":     int(fail),
-        "rate_1u_hz":   rate,
-        "error_1u_pct": sr.rate_error_pct(rate, RATE_CURRENT_A),
+        "rate_hz":      rate,
+        "error_pct":    sr.rate_error_pct(rate, current),
     }
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
-    tables = sorted(folder.glob("startup_*.txt"))
+    parser = argparse.ArgumentParser(description="Calibration time and calibrated rate")
+    parser.add_argument("folder", nargs="?", default=os.environ.get("SIGNOFF_DIR", "."))
+    parser.add_argument("--tables", default="startup_*.txt")
+    parser.add_argument("--current", type=float, default=1e-6, help="pixel current after calibration, A")
+    arguments = parser.parse_args(argv)
+
+    label = sr.current_label(arguments.current)
+    tables = sorted(Path(arguments.folder).glob(arguments.tables))
     if not tables:
-        print(f"startup: no startup_*.txt table in {folder}", file=sys.stderr)
+        print(f"startup: no {arguments.tables} table in {arguments.folder}", file=sys.stderr)
         return 1
     try:
-        results = [(path.stem, figures(path)) for path in tables]
+        results = [(path.stem, figures(path, arguments.current)) for path in tables]
     except sr.MeasurementError as error:
         print(f"startup: {error}", file=sys.stderr)
         return 1
     for case, values in results:
         for name, value in values.items():
+            name = name.replace("rate_hz", f"rate_{label}_hz").replace("error_pct", f"error_{label}_pct")
             print(f"{name} = {value:.6g}    * {case}")
     return 0
 

@@ -40,7 +40,9 @@ def figures(found):
     charge = {name: sr.charge_per_spike(found[name], RUNS[name][0]) for name in found}
     reference = charge["c32_2u"]
     return {
+        "rate_100n_mid_hz":  found["c32_100n"],
         "rate_1u_mid_hz":    found["c32_1u"],
+        "rate_5u_mid_hz":    found["c32_5u"],
         "error_1u_mid_pct":  sr.rate_error_pct(found["c32_1u"], 1e-6),
         "reach_below_pct":   (1 - found["c63_2u"] / CAL_RATE_HZ) * 100,
         "reach_above_pct":   (found["c0_2u"] / CAL_RATE_HZ - 1) * 100,

@@ -23,7 +23,16 @@ def test_startup_time_code_and_rate():
     assert values["cal_code"] == 22
     assert values["cal_fail"] == 0
     # the short first period after done is left out
-    assert values["error_1u_pct"] == pytest.approx(2.0, abs=1e-3)
+    assert values["error_pct"] == pytest.approx(2.0, abs=1e-3)
+    # the same run read as a 2 uA pixel is 49 % slow
+    assert startup.figures(CASES / "startup" / "startup_1u.txt", current=2e-6)["error_pct"] == pytest.approx(-49.0, abs=1e-3)
+
+
+def test_startup_command_line_names_the_current(capsys):
+    assert startup.main([str(CASES / "startup")]) == 0
+    assert "error_1u_pct = 2 " in capsys.readouterr().out
+    assert startup.main([str(CASES / "startup"), "--tables", "startup_*.txt", "--current", "5e-6"]) == 0
+    assert "error_5u_pct = -79.6" in capsys.readouterr().out
 
 
 def test_startup_without_done_fails(tmp_path):

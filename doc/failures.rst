@@ -1,0 +1,81 @@
+..
+   failures.rst   Design failures met, with cause and fix
+
+=====================
+ALKIF design failures
+=====================
+
+Each entry is a failure met while the design was built, with its cause and
+the fix that was kept. Figures name the bench and corner that gave them.
+
+1. Synapse
+==========
+
+1.1 Cascode in triode at 30 nA
+   With the mirror and cascode both at W/L 20, MP3 went into triode at 30 nA
+   (V_SD3 = 5 mV), because V_SD1 + V_SD3 equals V_SG1, only 0.27 V there.
+   The mirror was narrowed to a total W/L of 2, which raises V_SG1.
+
+1.2 Input node too low at 10 uA
+   A long bias device (MNB 1.5/10) put IN at 0.33 V at 10 uA, tt, below the
+   0.5 V that input_select and the column need. MNB was made wide and short.
+
+1.3 Gain droop at 100 nA on fast, hot corners
+   There the lvt V_SG at 30 to 100 nA falls to 0.13 to 0.19 V while MNB's
+   V_GS stays near 0.6 V, so MP3 went into triode and the gain at 100 nA
+   moved 0.8 to 1.1 % from its 2 uA value. MNB at L = 0.15 and cascodes of
+   L = 3 brought it to 0.48 % at ff_hot (synapse bench).
+
+1.4 Bias device out of saturation at ss_cold
+   MNB at 20/0.15 gave a -2 mV saturation margin at 100 nA, ss_cold. It was
+   set to W = 11 with two fingers (+23 mV).
+
+1.5 Gain ratio jumping across model bins
+   MNB finger widths on the kit's bin edges (4, 5 and 6 um) moved the ff_hot
+   gain ratio non-monotonically. A finger of 5.5 um, mid-bin, was kept.
+
+1.6 Start-up slower than 10 us with the planned mirror area
+   With 512 um2 a side and two 48/4 cascodes the mirror took 10.1 us at tt
+   and 19.9 us at ss_cold to settle at 100 nA (synapse_startup bench). The
+   gate node X is lifted with VDD during the ramp and slews back at 100 nA.
+   The mirror was cut to 288 um2 a side and the cascodes to two 36/3 units
+   (4.5, 7.2 and 5.5 us). Sigma at 100 nA is then 1.45 % (matching bench,
+   30 seeds), inside the 2.0 % budget.
+
+1.7 First planted fault not caught
+   A bias device with its body tied to IN moved the worst mirror error only
+   to 0.71 %, so the synapse rows did not fail. The planted fault became the
+   output cascode gate taken from X instead of IN.
+
+2. Trim DAC
+===========
+
+2.1 Comparison operators in ngspice control loops
+   ``>`` and ``<`` inside ``let`` and ``while`` are read as redirection, so
+   stray files were written and the settling measures were void. The bench
+   uses ``gt``, ``lt`` and ``ge``.
+
+2.2 Sweep vectors lost between operating points
+   Vectors made with ``let`` drop out of view after each ``op``, which opens
+   a new plot. The code sweep is kept in the const plot.
+
+2.3 Slow settling transient
+   A 0.1 ns step made the settling run take 27 s. A 0.5 ns step over 900 ns
+   takes about 10 s a corner with the same result.
+
+3. Calibration logic
+====================
+
+3.1 Behavioural neuron of the smoke deck at megavolts
+   The smoke deck's operating point put its ideal membrane at 1.8 MV, as the
+   only DC path was the open reset switch. ``.ic v(mem)=0`` was added.
+
+3.2 Toggle flop unknown in Icarus
+   With ``logic rst_n = 0`` a scratch testbench gave no negedge, so the
+   spike-domain toggle flop stayed X and every run ended in a watchdog fail.
+   Reset must be driven from X to 0. The logic_reset test must do the same.
+
+3.3 Scratch testbench reading the code too early
+   It computed each period from the code present at the spike, before the
+   logic's 30 to 40 ns update, and was off by several codes. It samples the
+   code 100 ns after the spike, as the analog ramp does.
