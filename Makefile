@@ -13,7 +13,7 @@ CONFIG   := signoff/alkif.toml
 
 XSCHEM   := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all views netlist neuron test unit signoff clean
+.PHONY: all views netlist neuron test unit signoff crossings clean
 
 #------------------------------------------------------------------------------
 # Views and the neuron at typical
@@ -46,6 +46,16 @@ signoff: views
 	signoff run $(CONFIG)
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
+
+#------------------------------------------------------------------------------
+# Corner crossings, outside CI
+#------------------------------------------------------------------------------
+
+CROSS_BENCH ?= synapse
+CROSS_POST  ?= python3 measure/mirror_error.py
+
+crossings: views
+	$(PYTHON) scripts/crossings.py $(CROSS_BENCH) $(if $(CROSS_POST),--post "$(CROSS_POST)")
 
 clean:
 	rm -rf build
