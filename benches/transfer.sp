@@ -54,7 +54,7 @@ wrdata transfer_c32_5u.txt v(spike)
 * code 32 at 100 nA
 alterparam ipix = 0.1u
 reset
-tran 10n 45u
+tran 10n 52u
 wrdata transfer_c32_100n.txt v(spike)
 
 * trim reach at 2 uA
@@ -66,7 +66,7 @@ wrdata transfer_c0_2u.txt v(spike)
 
 alterparam code = 63
 reset
-tran 1n 4u
+tran 1n 5u
 wrdata transfer_c63_2u.txt v(spike)
 .endc
 .end
