@@ -79,3 +79,63 @@ The first table gives the findings of the first round.
      - low
      - Corrected to -25 % to +24 %.
      - rows trim_reach_low and trim_reach_high
+
+The second table gives the findings of the second round, each with what
+was run to show it and how it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - C1
+     - VDD and a 5 uA pixel come before VREF, so VTH is 0 V and COMP is
+       high. An edge-triggered one-shot fires once, VMEM charges to near
+       VDD and stays above VTH once VREF arrives, and every calibration
+       ends with FAIL.
+     - high
+     - The one-shot is a latch set by COMP and cleared by its width delay.
+       A 22 ns hold re-arms it, so it fires again while COMP stays high
+       (refire period 22 to 23 ns at every corner, oneshot bench).
+     - oneshot bench (row oneshot_recovers); powerup bench, whole neuron
+       with VREF and IBIAS 2 us after VDD (rows powerup_calibrates and
+       powerup_rate)
+   * - C2
+     - With a 100 nA pixel and VMEM just below threshold at reset release,
+       the first spike comes before the mirror gate has moved to 2 uA, so
+       the MSB trial counts long and the search can end 8 % fast.
+     - high
+     - The MSB trial starts at the fourth spike after CAL rises.
+     - startup bench with 100 nA, 1 uA and 5 uA before release and VMEM
+       10 mV below threshold (rows startup_time, startup_rate,
+       startup_calibrates)
+   * - C3
+     - A code found at one supply and temperature extreme and used at the
+       other can move the rate by about 7 %, and no bench covers it.
+     - medium
+     - A drift budget and a bench that calibrates at one extreme and runs
+       at the other are needed.
+     - not built yet (listed in signoff/pending)
+   * - C4
+     - The self-bias depends on NMOS against PMOS threshold, and only
+       corners that move both together are run.
+     - medium
+     - The synapse bench was run at the kit's sf and fs corners at both
+       temperature and supply limits (make crossings). The error stays
+       within 1.8 % from 100 nA to 10 uA everywhere, but V_SD falls to
+       94.5 mV at sf, -40 C, 1.62 V and the bias device leaves saturation
+       there (-35 mV).
+     - make crossings; V_SD and saturation at sf cold still open (listed)
+   * - C5
+     - After a step from 10 uA to 100 nA the mirror settles for several
+       microseconds, so a period taken from the second spike can read up
+       to 10 % fast.
+     - medium
+     - At 100 nA the rate is taken from the fourth spike after the step,
+       and two successive periods must agree within 0.2 % or the
+       measurement fails.
+     - spike-rate and conversion measurement tests; row conversion_100n

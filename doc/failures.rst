@@ -79,3 +79,71 @@ the fix that was kept. Figures name the bench and corner that gave them.
    It computed each period from the code present at the spike, before the
    logic's 30 to 40 ns update, and was off by several codes. It samples the
    code 100 ns after the spike, as the analog ramp does.
+
+4. Comparator and one-shot
+==========================
+
+4.1 Comparator lag of 7 to 10 ns
+   The first comparator (mirror load, pfet_01v8 output inverter) lagged 7 to
+   10 ns on a 1 mV/ns ramp, a lost-charge change of 19 fC. Its internal
+   nodes were slow, and the pfet_01v8 inverter tripped low at 1.62 V. The
+   tail went to 30 uA with short nfet loads and an lvt output inverter that
+   trips high.
+
+4.2 Hysteresis and push-pull second stage
+   Cross-coupled hysteresis loads overshot by 27 to 37 mV, rising with the
+   ramp slope, and a push-pull second stage gave 10 to 40 mV of offset and
+   an 8 ns lag. Both were dropped.
+
+4.3 Input pair in triode at low common mode
+   With the pair's body on its source, the pair kept only 0.04 to 0.09 V of
+   V_SD at low common mode and the offset moved 35 mV across the codes. The
+   body went to VDD and the loads to low V_GS.
+
+4.4 Reset pulse ending itself
+   A one-shot of the form RST = COMP and not D ended the pulse after 0.4 ns,
+   because the reset itself drops COMP, and left 30 mV on VMEM. The one-shot
+   became a latch set by COMP, cleared by the width delay and re-armed by
+   the hold delay.
+
+4.5 Bias kick from the width delay
+   With the starve device next to the output, its source step kicked VBN by
+   80 mV and stretched the pulse to 8 ns. The starve device moved to the
+   rail and a 25 um2 gate capacitor was put on VBN.
+
+4.6 Fatal model bin at ff_hot
+   An nfet_01v8 of W = 6, two fingers, L = 0.15 stops BSIM4 at ff_hot (a
+   negative u0 in that bin). It became W = 4.
+
+4.7 Tail current off its ratio
+   Tail fingers of 15 um against the 2 um P unit gave 22 uA instead of 30,
+   because the threshold depends on width. Each finger is now 2 um wide.
+
+4.8 Reset width spread over corners
+   A MIM delay capacitor spread RST from 1.03 ns (ff_hot) to 1.98 ns
+   (ss_cold). An nfet gate capacitor, whose shift runs against the gate
+   delays, and stronger rising-edge drivers give 1.20 to 1.65 ns.
+
+4.9 Short re-arm hold at ff_hot
+   The hold was only 13 ns at ff_hot because its node was only partly
+   emptied. Two more inverters square up the width signal, which gives 22
+   to 23 ns at every corner.
+
+4.10 Operating point of the mini neuron at ss_cold
+   The operating point failed and fell back to an 8-minute transient start.
+   The oneshot bench ramps its supplies from 0 V.
+
+5. Whole neuron
+===============
+
+5.1 Period jitter from trapezoidal ringing
+   In the transfer bench at tt, VMEM rang 18 to 102 mV below ground after
+   each reset and the period jumped by up to 20 % (5 uA). The ringing was
+   numerical, from trapezoidal integration of the fast reset. Every run of
+   the configuration uses gear integration, which leaves a steady 5.5 mV
+   of charge injection and periods within 0.4 %.
+
+5.2 Measurement window too short
+   With the real cells the first period after the operating point is up to
+   30 % long, so the code 63 run at 2 uA gave five spikes where six are
+   needed. That run and the 100 nA run were lengthened.

@@ -8,6 +8,7 @@ levels and step times are taken from the recorded pixel current, i(vpix).
 """
 
 import os
+import statistics
 import sys
 from pathlib import Path
 
@@ -16,20 +17,23 @@ from measure import spike_rate as sr
 STEP_REL    = 0.01            # a change of 1 % starts a new level
 SLOW_BELOW  = 0.2e-6          # levels this low are measured from the fourth spike
 SLOW_AGREE  = 0.2             # and two successive periods must agree, %
+MIN_LEVEL_S = 0.5e-6          # shortest pixel level; shorter pieces are step ramps
 
 
-def levels(times, current):
-    """[(start, end, level)] of the flat stretches of the pixel current."""
+def levels(times, current, min_length=MIN_LEVEL_S):
+    """[(start, end, level)] of the flat stretches of the pixel current.
+
+    A stretch ends where the current leaves its first value by more than
+    STEP_REL. Pieces shorter than min_length are the ramps of the steps and
+    are dropped. The level is the stretch's median, which the ends of the
+    neighbouring ramps do not move."""
     found, start = [], 0
-    for index in range(1, len(times)):
-        if abs(current[index] - current[start]) > STEP_REL * abs(current[start]):
-            found.append((times[start], times[index - 1], current[start]))
+    for index in range(1, len(times) + 1):
+        if index == len(times) or abs(current[index] - current[start]) > STEP_REL * abs(current[start]):
+            if times[index - 1] - times[start] >= min_length:
+                found.append((times[start], times[index - 1], statistics.median(current[start:index])))
             start = index
-            # skip the ramp of the step itself
-            while start + 1 < len(times) and abs(current[start + 1] - current[start]) > 1e-4 * abs(current[start]):
-                start += 1
-    found.append((times[start], times[-1], current[start]))
-    return [(begin, end, level) for begin, end, level in found if end > begin]
+    return found
 
 
 def figures(path):

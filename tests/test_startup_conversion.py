@@ -79,4 +79,13 @@ def test_conversion_missing_table_fails(tmp_path):
 def test_level_finder_on_steps():
     times = [0, 1, 2, 2.1, 3, 4, 4.1, 5]
     current = [1, 1, 1, 5, 5, 5, 0.1, 0.1]
-    assert [round(level, 3) for _, _, level in conversion.levels(times, current)] == [1, 5, 0.1]
+    assert [round(level, 3) for _, _, level in conversion.levels(times, current, min_length=0.5)] == [1, 5, 0.1]
+
+
+def test_level_finder_drops_densely_sampled_ramps():
+    # 1 uA for 2 us, a 100 ns ramp to 5 uA sampled every ns, then 5 uA for 2 us
+    times = [k * 1e-7 for k in range(21)] + [2e-6 + k * 1e-9 for k in range(1, 101)] + [2.1e-6 + k * 1e-7 for k in range(1, 21)]
+    current = [1e-6] * 21 + [1e-6 + 4e-6 * k / 100 for k in range(1, 101)] + [5e-6] * 20
+    found = conversion.levels(times, current)
+    assert [round(level * 1e6, 6) for _, _, level in found] == [1.0, 5.0]
+    assert found[1][0] >= 2.09e-6
