@@ -68,7 +68,7 @@ calibration without FAIL for every pixel current and with the references
 arriving after VDD. All are met at the three corners in the same run.
 
 The whole CI (`.ci/run` on a clean clone with an empty HOME) took
-CI_WALL_TIME on the eight cores of this machine.
+278 s (under 5 minutes) on the eight cores of this machine, ending SIGNOFF OPEN.
 
 ## 3. Sign-off
 
