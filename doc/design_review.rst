@@ -125,11 +125,15 @@ was run to show it and how it stands.
        corners that move both together are run.
      - medium
      - The synapse bench was run at the kit's sf and fs corners at both
-       temperature and supply limits (make crossings). The error stays
-       within 1.8 % from 100 nA to 10 uA everywhere, but V_SD falls to
-       94.5 mV at sf, -40 C, 1.62 V and the bias device leaves saturation
-       there (-35 mV).
-     - make crossings; V_SD and saturation at sf cold still open (listed)
+       temperature and supply limits (make crossings). With the first
+       cascodes V_SD fell to 94.5 mV at sf, -40 C, 1.62 V, where the bias
+       device is in triode and V_SD is V_SG1 - V_SG3. Cascodes of two 50/2
+       units lower V_SG3, giving at least 109.0 mV at every skewed
+       crossing and a worst error of 1.89 % (fs, 85 C, 1.98 V). The bias
+       device stays in triode at sf cold (-35 mV), which the self-bias
+       tolerates there.
+     - make crossings, recorded in the design failures (1.8); outside CI, as the
+       sign-off corners are tt, ss_cold and ff_hot
    * - C5
      - After a step from 10 uA to 100 nA the mirror settles for several
        microseconds, so a period taken from the second spike can read up

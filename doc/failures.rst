@@ -47,6 +47,17 @@ the fix that was kept. Figures name the bench and corner that gave them.
    to 0.71 %, so the synapse rows did not fail. The planted fault became the
    output cascode gate taken from X instead of IN.
 
+1.8 Mirror V_SD below 100 mV at the sf corner
+   At sf, -40 C, 1.62 V the least mirror V_SD was 94.5 mV (make crossings).
+   The bias device is in triode there, so V_SD1 is V_SG1 - V_SG3 and the
+   cascode's V_SG sets it. Cascodes of two 36/3 units gave too high a V_SG
+   at that corner. Two 60/3 units gave 109.6 mV but took the mirror start-up
+   to 11.7 us at ss_cold, because their gate loads IN. Two 50/2 units keep
+   V_SG low with less gate: 109.0 mV at sf cold, start-up 6.85 us at
+   ss_cold. The cost is the gain at 100 nA on ff_hot, 0.61 % from its
+   2 uA value against a block budget of 0.5 %, because MP3 runs closer to
+   triode there.
+
 2. Trim DAC
 ===========
 

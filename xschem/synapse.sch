@@ -16,8 +16,10 @@ T {Bias device} 60 -60 0 0 0.3 0.3 {}
 T {288 um2 a side for sigma 1.5 % at 100 nA. A larger gate slows the
 start-up at 100 nA past 10 us. Total W/L 2 keeps V_SG high enough at
 30 nA for the cascode and low enough at 10 uA to keep IN above 0.5 V.} 1740 -480 0 0 0.2 0.2 {}
-T {W/L 24 keeps V_SG low at 10 uA, so the mirror keeps 100 mV of V_SD.
-L = 3 limits the DIBL difference between MP3 and MP4.
+T {W/L 50 a side keeps V_SG low enough for 100 mV of mirror V_SD at 10 uA
+and at sf, -40 C, where the bias device is in triode and V_SD is
+V_SG1 - V_SG3. L = 2 keeps the gate on IN small for start-up at 100 nA
+and still limits the DIBL difference between MP3 and MP4.
 nf = 4 halves the drain area that MP4 adds to OUT.} 1340 -240 0 0 0.2 0.2 {}
 T {Body at VSS raises V_T at low current (Section III).
 W/L 73 sets V_GS low enough at 30 nA on fast, hot corners, where MP1
@@ -171,8 +173,8 @@ C {devices/lab_pin.sym} 1520 -440 0 0 {name=l30 lab=X}
 C {devices/lab_pin.sym} 1560 -440 0 1 {name=l31 lab=VDD}
 C {devices/lab_pin.sym} 1560 -410 0 1 {name=l32 lab=DRAIN2}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 100 -200 0 0 {name=MP3A
-L=3
-W=36
+L=2
+W=50
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -189,8 +191,8 @@ C {devices/lab_pin.sym} 80 -200 0 0 {name=l34 lab=IN}
 C {devices/lab_pin.sym} 120 -200 0 1 {name=l35 lab=VDD}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l36 lab=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 300 -200 0 0 {name=MP3B
-L=3
-W=36
+L=2
+W=50
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -207,8 +209,8 @@ C {devices/lab_pin.sym} 280 -200 0 0 {name=l38 lab=IN}
 C {devices/lab_pin.sym} 320 -200 0 1 {name=l39 lab=VDD}
 C {devices/lab_pin.sym} 320 -170 0 1 {name=l40 lab=X}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 940 -200 0 0 {name=MP4A
-L=3
-W=36
+L=2
+W=50
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -225,8 +227,8 @@ C {devices/lab_pin.sym} 920 -200 0 0 {name=l42 lab=IN}
 C {devices/lab_pin.sym} 960 -200 0 1 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 960 -170 0 1 {name=l44 lab=OUT}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1140 -200 0 0 {name=MP4B
-L=3
-W=36
+L=2
+W=50
 nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

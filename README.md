@@ -45,22 +45,26 @@ calibration by the FSM at the same corner.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Trim |
 |---|---|---|---|---|---|---|
-| rate error at 100 nA | ±4 % | +0.51 % | +1.10 % | +1.71 % | conversion | after |
-| rate error at 1 uA | ±4 % | +0.80 % | +0.92 % | +1.09 % | conversion | after |
-| rate error at 5 uA | ±4 % | -1.63 % | -1.84 % | -1.69 % | conversion | after |
-| rate error at 10 uA (stretch) | ±5 % | -4.63 % | -5.05 % (missed) | -3.39 % | conversion | after |
-| calibration time, worst of three pixels | 20 us | 14.04 us | 14.65 us | 14.14 us | startup | after |
-| rate error at 1 uA after calibration, worst | ±3 % | +0.23 % | +0.89 % | +0.92 % | startup | after |
-| rate error at 5 uA, references after VDD | ±4 % | -1.31 % | -1.17 % | -1.24 % | powerup | after |
-| worst mirror error, 100 nA to 10 uA, 0 to 0.7 V | 3 % | 0.47 % | 0.55 % | 0.60 % | synapse | before |
-| worst mirror error, 30 nA to 100 nA (stretch) | 3 % | 0.10 % | 0.19 % | 1.56 % | synapse | before |
+| rate error at 100 nA | ±4 % | +1.05 % | +0.80 % | +1.52 % | conversion | after |
+| rate error at 1 uA, worst of two levels | ±4 % | +1.41 % | +0.57 % | +0.70 % | conversion | after |
+| rate error at 5 uA | ±4 % | -1.02 % | -1.89 % | -1.59 % | conversion | after |
+| rate error at 10 uA (stretch) | ±5 % | -4.13 % | -4.77 % | -5.48 % (missed) | conversion | after |
+| calibration time, worst of three pixels | 20 us | 14.08 us | 14.68 us | 13.73 us | startup | after |
+| rate error at 1 uA after calibration, worst | ±3 % | +0.75 % | +0.56 % | +0.61 % | startup | after |
+| rate error at 5 uA, references after VDD | ±4 % | -0.73 % | -1.38 % | -0.75 % | powerup | after |
+| worst mirror error, 100 nA to 10 uA, 0 to 0.7 V | 3 % | 0.44 % | 0.53 % | 0.72 % | synapse | before |
+| worst mirror error, 30 nA to 100 nA (stretch) | 3 % | 0.11 % | 0.17 % | 1.70 % | synapse | before |
 | sigma of mirror error at 100 nA, 30 seeds | 2.5 % | 1.45 % | | | matching | before |
-| mirror settling after supply ramp, 100 nA | 10 us | 3.96 us | 7.22 us | 5.42 us | synapse_startup | before |
-| rate error at 1 uA, code 32 | ±10 % | -1.38 % | | | transfer | before |
-| slowest code below 2 MHz at 2 uA | 5 % | 20.9 % | 30.0 % | 9.9 % | transfer | before |
-| fastest code above 2 MHz at 2 uA | 5 % | 33.6 % | 16.4 % | 61.5 % | transfer | before |
-| power at 5 uA, clock stopped | 150 uW | 82.9 uW | | | power | code 32 |
+| mirror settling after supply ramp, 100 nA | 10 us | 3.91 us | 6.85 us | 5.35 us | synapse_startup | before |
+| rate error at 1 uA, code 32 | ±10 % | -1.67 % | | | transfer | before |
+| slowest code below 2 MHz at 2 uA | 5 % | 21.2 % | 30.2 % | 10.2 % | transfer | before |
+| fastest code above 2 MHz at 2 uA | 5 % | 37.1 % | 16.1 % | 60.9 % | transfer | before |
+| power at 5 uA, clock stopped | 150 uW | 82.6 uW | | | power | code 32 |
 | model agreement at 1 uA | ±2 % | not built | | | model | |
+
+The 10 uA figure is taken from the second spike after a step from 1 uA
+that lasts 0.9 us, while the period still settles from 112 to 102 ns at
+ff_hot, so it holds part of the step response.
 
 The project adds rows of its own: the reset pulse (1.20 to 1.65 ns), the
 one-shot firing again while the comparator stays high, a monotonic DAC, and
