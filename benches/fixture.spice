@@ -30,3 +30,8 @@ xdut   vdd 0 vref ibias iin ical cal code5 code4 code3 code2 code1 code0 spike a
 
 * spike load
 xload  spike 0 0 vddl vddl spike_b sky130_fd_sc_hd__inv_1
+
+* one-shot latch cleared at the start, as a supply ramp leaves it. The
+* operating point can otherwise settle at the latch's unstable mid-rail
+* balance, which a noiseless transient never leaves.
+.ic v(xdut.xoneshot.latch) = 0

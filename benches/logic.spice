@@ -1,8 +1,11 @@
 *------------------------------------------------------------------------------
 * logic.spice   Calibration logic in d_cosim with its bridges
 *------------------------------------------------------------------------------
-* The logic drives cal_d and code5_d .. code0_d of the fixture and reads
-* spike. Each bench gives the reset waveform on node rst_a.
+* A bench places it between the fixture's logic-side nodes and gives the
+* reset waveform on rst_a:
+*   xlogic spike rst_a fail_a done_a cal_d code5_d code4_d code3_d code2_d code1_d code0_d calibration_logic
+
+.subckt calibration_logic spike rst_a fail_a done_a cal_d code5_d code4_d code3_d code2_d code1_d code0_d
 
 .model cal_logic d_cosim simulation="$ROOT/build/cosim/alkif_cal_cosim.so" delay=300p
 
@@ -24,3 +27,5 @@ aout   [l_fail l_done l_cal l_code5 l_code4 l_code3 l_code2 l_code1 l_code0]
 + duty_cycle=0.5 init_phase=0 rise_delay=100p fall_delay=100p
 aclk   clock_ctl l_clk clock_osc
 adone  [l_done] [clock_ctl] bridge_bit
+
+.ends calibration_logic

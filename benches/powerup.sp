@@ -11,6 +11,8 @@
 .include fixture.spice
 .include logic.spice
 
+xlogic spike rst_a fail_a done_a cal_d code5_d code4_d code3_d code2_d code1_d code0_d calibration_logic
+
 * supplies from zero, references late
 .param tref = 2u
 vdd    vdd   0 pwl(0 0 1u {vdd})

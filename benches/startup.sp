@@ -10,6 +10,8 @@
 .include fixture.spice
 .include logic.spice
 
+xlogic spike rst_a fail_a done_a cal_d code5_d code4_d code3_d code2_d code1_d code0_d calibration_logic
+
 * supplies and references (vddl feeds the bench logic and loads only)
 vdd    vdd   0 {vdd}
 vddl   vddl  0 {vdd}

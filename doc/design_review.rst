@@ -117,9 +117,11 @@ was run to show it and how it stands.
      - A code found at one supply and temperature extreme and used at the
        other can move the rate by about 7 %, and no bench covers it.
      - medium
-     - A drift budget and a bench that calibrates at one extreme and runs
-       at the other are needed.
-     - not built yet (listed in signoff/pending)
+     - The drift bench calibrates at -40 C and 1.62 V and runs the neuron
+       at 85 C and 1.98 V with that code held, then the reverse, at each
+       sign-off process corner. The rate at 100 nA, 1 uA and 5 uA must
+       stay within ±4 %.
+     - drift bench (row drift_rate)
    * - C4
      - The self-bias depends on NMOS against PMOS threshold, and only
        corners that move both together are run.
@@ -130,10 +132,11 @@ was run to show it and how it stands.
        device is in triode and V_SD is V_SG1 - V_SG3. Cascodes of two 50/2
        units lower V_SG3, giving at least 109.0 mV at every skewed
        crossing and a worst error of 1.89 % (fs, 85 C, 1.98 V). The bias
-       device stays in triode at sf cold (-35 mV), which the self-bias
-       tolerates there.
-     - make crossings, recorded in the design failures (1.8); outside CI, as the
-       sign-off corners are tt, ss_cold and ff_hot
+       device stays in triode at sf cold (-35 mV), where the mirror
+       error is 0.55 %.
+     - synapse_skew bench, the synapse bench at sf and fs with both
+       supply and temperature limits (rows synapse_skew_headroom and
+       synapse_skew_accuracy)
    * - C5
      - After a step from 10 uA to 100 nA the mirror settles for several
        microseconds, so a period taken from the second spike can read up

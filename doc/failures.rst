@@ -158,3 +158,16 @@ the fix that was kept. Figures name the bench and corner that gave them.
    With the real cells the first period after the operating point is up to
    30 % long, so the code 63 run at 2 uA gave five spikes where six are
    needed. That run and the 100 nA run were lengthened.
+
+5.3 Held trim code read as mid-scale
+   The first drift run held code bits near 1 V, between the logic levels.
+   In a B-source, a braced parameter such as {1 - hold} is pasted into the
+   expression as text without brackets, so (1 - hold) * v(x) became
+   1 - hold * v(x). The parameters are written bare in B-sources.
+
+5.4 Neuron held in reset from the operating point
+   The drift run at ss, 85 C and 1.98 V with code 15 gave no spike in 82 us.
+   The operating point had put the one-shot latch, hold and width nodes at
+   an unstable mid-rail balance with RST high, and the noiseless transient
+   never left it. Every whole-neuron bench now starts the latch cleared, as
+   a supply ramp leaves it (the powerup bench ramps VDD from zero).

@@ -36,6 +36,16 @@ def levels(times, current, min_length=MIN_LEVEL_S):
     return found
 
 
+def level_rate(edges, after, end, level):
+    """Rate of one pixel level from the spikes between `after` and `end`:
+    from the second spike, or from the fourth with two agreeing periods
+    when the level is slow."""
+    slow = level < SLOW_BELOW
+    return sr.spike_rate([edge for edge in edges if edge <= end], after=after,
+                         skip=3 if slow else 1, periods=2 if slow else 4,
+                         agree_pct=SLOW_AGREE if slow else None)
+
+
 def figures(path):
     table = sr.read_table(path)
     times = table["time"]
@@ -49,11 +59,7 @@ def figures(path):
             continue
         if level <= 0:
             raise sr.MeasurementError(f"{path}: pixel level {level} A after done")
-        slow = level < SLOW_BELOW
-        after = max(begin, done)
-        rate = sr.spike_rate([edge for edge in edges if edge <= end], after=after,
-                             skip=3 if slow else 1, periods=2 if slow else 4,
-                             agree_pct=SLOW_AGREE if slow else None)
+        rate = level_rate(edges, max(begin, done), end, level)
         found.append((sr.current_label(level), rate, sr.rate_error_pct(rate, level)))
     if not found:
         raise sr.MeasurementError(f"{path}: no pixel level after done")

@@ -10,7 +10,9 @@ numbers a timepoint.
 
 import argparse
 import math
+import os
 import sys
+from pathlib import Path
 
 GAIN_HZ_PER_A = 1e12          # 1 MHz/uA
 MIN_SWING_V   = 0.5           # a spike record must swing at least this much
@@ -140,6 +142,21 @@ def charge_per_spike(rate_hz, current_a):
     if not rate_hz > 0:
         raise MeasurementError(f"rate {rate_hz} Hz is not positive")
     return current_a / rate_hz
+
+
+def report(tool, compute, argv):
+    """Prints the figures that compute(folder) returns as `name = value`
+    lines, the folder being argv[0] or $SIGNOFF_DIR. A measurement error is
+    printed under the tool's name and gives exit status 1."""
+    folder = Path(argv[0] if argv else os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        values = compute(folder)
+    except MeasurementError as error:
+        print(f"{tool}: {error}", file=sys.stderr)
+        return 1
+    for name, value in values.items():
+        print(f"{name} = {value:.6g}")
+    return 0
 
 
 #------------------------------------------------------------------------------

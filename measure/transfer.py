@@ -7,7 +7,6 @@ Reads the transfer_*.txt tables that benches/transfer.sp writes into
 $SIGNOFF_DIR (or the folder given) and prints `name = value` lines.
 """
 
-import os
 import sys
 from pathlib import Path
 
@@ -54,16 +53,7 @@ def figures(found):
 
 
 def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    folder = argv[0] if argv else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        values = figures(rates(folder))
-    except sr.MeasurementError as error:
-        print(f"transfer: {error}", file=sys.stderr)
-        return 1
-    for name, value in values.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return sr.report("transfer", lambda folder: figures(rates(folder)), sys.argv[1:] if argv is None else argv)
 
 
 if __name__ == "__main__":

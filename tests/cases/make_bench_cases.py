@@ -1,8 +1,8 @@
 #------------------------------------------------------------------------------
-# make_bench_cases.py   Writes startup and conversion test tables
+# make_bench_cases.py   Writes startup, conversion and drift test tables
 #------------------------------------------------------------------------------
-"""Writes tests/cases/startup/ and tests/cases/conversion*/, tables in the
-form that benches/startup.sp and benches/conversion.sp write, with known
+"""Writes tests/cases/startup/, conversion*/ and drift*/, tables in the
+form that the startup, conversion and drift benches write, with known
 calibration times, codes and rates.
 
 Run from the repository root: python3 tests/cases/make_bench_cases.py
@@ -103,3 +103,56 @@ def conversion(name, slow_periods):
 
 conversion("conversion", [1 / (0.99 * 0.1e6)] * 6)
 conversion("conversion_settling", [1 / (0.99 * 0.1e6) * (1 + 0.01 * k) for k in range(6)])
+
+#------------------------------------------------------------------------------
+# Drift: calibration at each limit, then the held code at the other limit
+#------------------------------------------------------------------------------
+
+def code_columns(code, switch_at=None, stop=70e-6):
+    """Bridged code bits: mid-scale until switch_at, then `code`, or `code`
+    throughout."""
+    columns = {}
+    for bit in range(5, -1, -1):
+        final = HIGH if code >> bit & 1 else 0.0
+        if switch_at is None:
+            columns[f"v(code{bit}_d)"] = [(0.0, final), (stop, final)]
+        else:
+            columns[f"v(code{bit}_d)"] = [(0.0, HIGH if bit == 5 else 0.0), (switch_at, final)]
+    return columns
+
+
+def drift_calibration(path, code, fail=False):
+    done = 14e-6
+    write(path, {
+        "v(spike)":  pulses(train(0.3e-6, 0.5e-6, 27)),
+        "v(rst_a)":  step(0.1e-6),
+        "v(done_a)": step(done),
+        "v(fail_a)": step(done) if fail else [(0.0, 0.0)],
+        **code_columns(code, switch_at=done),
+    }, 18e-6)
+
+
+def drift_run(path, code, gains):
+    """Pixel at 100 nA, 1 uA and 5 uA with rates off by `gains`."""
+    plan = [(0.0, 58e-6, 0.1e-6), (58.1e-6, 66e-6, 1e-6), (66.1e-6, 70e-6, 5e-6)]
+    current, spikes = [], []
+    for (begin, end, level), gain in zip(plan, gains):
+        current += [(begin, level), (end, level)]
+        spikes += [s for s in train(begin + 0.4e-6, 1 / (gain * level * 1e12), 400) if s < end]
+    write(path, {"v(spike)": pulses(spikes), **code_columns(code), "i(vpix)": current}, 70e-6)
+
+
+def drift_case(name, cold, hot):
+    """Each limit: (code found, code held, rate gains, FAIL at the end)."""
+    for limit, (found, held, gains, fail) in (("cold", cold), ("hot", hot)):
+        drift_calibration(HERE / name / f"drift_cal_{limit}.txt", found, fail)
+        drift_run(HERE / name / f"drift_run_{limit}.txt", held, gains)
+
+
+# worst in the second run and positive, then in the first run and negative
+drift_case("drift",       (20, 20, (0.97, 1.02, 1.01), False),  (41, 41, (1.01, 0.975, 1.035), False))
+drift_case("drift_first", (20, 20, (1.02, 0.965, 1.01), False), (41, 41, (1.01, 0.98, 1.03), False))
+
+# calibration ending with FAIL, and a run whose held code is not the one found
+drift_case("drift_fail",  (32, 32, (1.0, 1.0, 1.0), True),      (41, 41, (1.0, 1.0, 1.0), False))
+drift_case("drift_code",  (20, 21, (1.0, 1.0, 1.0), False),     (41, 41, (1.0, 1.0, 1.0), False))

@@ -1,0 +1,69 @@
+#------------------------------------------------------------------------------
+# drift.py   Figures of the drift bench
+#------------------------------------------------------------------------------
+"""Rate error with a trim code found at the other supply and temperature limit.
+
+Reads from $SIGNOFF_DIR (or the folder given) the tables of benches/drift.sp.
+drift_cal_LIMIT.txt holds the calibration at one limit (cold: -40 C, 1.62 V;
+hot: 85 C, 1.98 V), and drift_run_LIMIT.txt the run at the other limit with
+that code held and the pixel stepping through its levels.
+"""
+
+import sys
+
+from measure import spike_rate as sr
+from measure.conversion import level_rate, levels
+from measure.startup import final_code
+
+LIMITS = ("cold", "hot")
+OTHER  = {"cold": "hot", "hot": "cold"}
+
+
+def calibration(path):
+    """Code found by the logic, which must end with DONE and without FAIL."""
+    table = sr.read_table(path)
+    times = table["time"]
+    sr.first_rise(times, sr.column(table, "v(done_a)", path))
+    if sr.column(table, "v(fail_a)", path)[-1] > 0.5 * max(sr.column(table, "v(rst_a)", path)):
+        raise sr.MeasurementError(f"{path}: calibration ended with FAIL")
+    return final_code(table, path)
+
+
+def held_run(path, code):
+    """[(level label, rate, error %)] of a run with `code` held."""
+    table = sr.read_table(path)
+    times = table["time"]
+    held = final_code(table, path)
+    if held != code:
+        raise sr.MeasurementError(f"{path}: code {held} held, {code} found")
+    edges = sr.rising_edges(times, sr.column(table, "v(spike)", path))
+    found = []
+    for begin, end, level in levels(times, sr.column(table, "i(vpix)", path)):
+        if level <= 0:
+            raise sr.MeasurementError(f"{path}: pixel level {level} A")
+        rate = level_rate(edges, begin, end, level)
+        found.append((sr.current_label(level), rate, sr.rate_error_pct(rate, level)))
+    if not found:
+        raise sr.MeasurementError(f"{path}: no pixel level")
+    return found
+
+
+def figures(folder):
+    values, errors = {}, []
+    for limit in LIMITS:
+        code = calibration(folder / f"drift_cal_{limit}.txt")
+        values[f"code_{limit}"] = code
+        for name, rate, error in held_run(folder / f"drift_run_{limit}.txt", code):
+            values[f"rate_{name}_{OTHER[limit]}_hz"] = rate
+            values[f"error_{name}_{OTHER[limit]}_pct"] = error
+            errors.append(error)
+    values["error_worst_pct"] = max(errors, key=abs)
+    return values
+
+
+def main(argv=None):
+    return sr.report("drift", figures, sys.argv[1:] if argv is None else argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())
