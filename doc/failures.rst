@@ -171,3 +171,15 @@ the fix that was kept. Figures name the bench and corner that gave them.
    an unstable mid-rail balance with RST high, and the noiseless transient
    never left it. Every whole-neuron bench now starts the latch cleared, as
    a supply ramp leaves it (the powerup bench ramps VDD from zero).
+
+5.5 String test in the drift control loop
+   The first drift deck looped over the words cold and hot and tested them
+   with ``if $limit eq cold``. ngspice reads both sides of ``if`` as
+   vectors, so each test warned and the run was voided. The loop counts
+   1 and 2 and sets the word for the file names.
+
+5.6 Drift level at 100 nA too short
+   At ss with the code found at 85 C, the 58 us level at 100 nA gave five
+   spikes where six are needed (fourth spike, then two periods). The level
+   now lasts 70 us and the run starts with VMEM at 0 V, so the first spike
+   time no longer depends on the threshold against the starting voltage.

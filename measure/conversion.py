@@ -13,6 +13,7 @@ import sys
 from pathlib import Path
 
 from measure import spike_rate as sr
+from measure.startup import ended_with_fail
 
 STEP_REL    = 0.01            # a change of 1 % starts a new level
 SLOW_BELOW  = 0.2e-6          # levels this low are measured from the fourth spike
@@ -46,24 +47,28 @@ def level_rate(edges, after, end, level):
                          agree_pct=SLOW_AGREE if slow else None)
 
 
-def figures(path):
-    table = sr.read_table(path)
+def level_errors(table, path, start=0.0):
+    """[(level label, rate, error %)] of every pixel level that lasts past
+    `start`, each measured from `start` at the earliest."""
     times = table["time"]
-    done = sr.first_rise(times, sr.column(table, "v(done_a)", path))
-    fail = sr.column(table, "v(fail_a)", path)[-1] > 0.5 * max(sr.column(table, "v(rst_a)", path))
     edges = sr.rising_edges(times, sr.column(table, "v(spike)", path))
-
     found = []
     for begin, end, level in levels(times, sr.column(table, "i(vpix)", path)):
-        if end <= done:
+        if end <= start:
             continue
         if level <= 0:
-            raise sr.MeasurementError(f"{path}: pixel level {level} A after done")
-        rate = level_rate(edges, max(begin, done), end, level)
+            raise sr.MeasurementError(f"{path}: pixel level {level} A after {start:.4g} s")
+        rate = level_rate(edges, max(begin, start), end, level)
         found.append((sr.current_label(level), rate, sr.rate_error_pct(rate, level)))
     if not found:
-        raise sr.MeasurementError(f"{path}: no pixel level after done")
-    return int(fail), found
+        raise sr.MeasurementError(f"{path}: no pixel level after {start:.4g} s")
+    return found
+
+
+def figures(path):
+    table = sr.read_table(path)
+    done = sr.first_rise(table["time"], sr.column(table, "v(done_a)", path))
+    return int(ended_with_fail(table, path)), level_errors(table, path, start=done)
 
 
 def main(argv=None):

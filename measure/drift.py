@@ -12,8 +12,8 @@ that code held and the pixel stepping through its levels.
 import sys
 
 from measure import spike_rate as sr
-from measure.conversion import level_rate, levels
-from measure.startup import final_code
+from measure.conversion import level_errors
+from measure.startup import ended_with_fail, final_code
 
 LIMITS = ("cold", "hot")
 OTHER  = {"cold": "hot", "hot": "cold"}
@@ -22,9 +22,8 @@ OTHER  = {"cold": "hot", "hot": "cold"}
 def calibration(path):
     """Code found by the logic, which must end with DONE and without FAIL."""
     table = sr.read_table(path)
-    times = table["time"]
-    sr.first_rise(times, sr.column(table, "v(done_a)", path))
-    if sr.column(table, "v(fail_a)", path)[-1] > 0.5 * max(sr.column(table, "v(rst_a)", path)):
+    sr.first_rise(table["time"], sr.column(table, "v(done_a)", path))
+    if ended_with_fail(table, path):
         raise sr.MeasurementError(f"{path}: calibration ended with FAIL")
     return final_code(table, path)
 
@@ -32,20 +31,10 @@ def calibration(path):
 def held_run(path, code):
     """[(level label, rate, error %)] of a run with `code` held."""
     table = sr.read_table(path)
-    times = table["time"]
     held = final_code(table, path)
     if held != code:
         raise sr.MeasurementError(f"{path}: code {held} held, {code} found")
-    edges = sr.rising_edges(times, sr.column(table, "v(spike)", path))
-    found = []
-    for begin, end, level in levels(times, sr.column(table, "i(vpix)", path)):
-        if level <= 0:
-            raise sr.MeasurementError(f"{path}: pixel level {level} A")
-        rate = level_rate(edges, begin, end, level)
-        found.append((sr.current_label(level), rate, sr.rate_error_pct(rate, level)))
-    if not found:
-        raise sr.MeasurementError(f"{path}: no pixel level")
-    return found
+    return level_errors(table, path)
 
 
 def figures(folder):

@@ -31,12 +31,17 @@ def final_code(table, path):
     return code
 
 
+def ended_with_fail(table, path):
+    """True when FAIL is high at the end of the record."""
+    return sr.column(table, "v(fail_a)", path)[-1] > 0.5 * max(sr.column(table, "v(rst_a)", path))
+
+
 def figures(path, current=1e-6, skip=1, periods=4):
     table = sr.read_table(path)
     times = table["time"]
     release = sr.first_rise(times, sr.column(table, "v(rst_a)", path))
     done = sr.first_rise(times, sr.column(table, "v(done_a)", path))
-    fail = sr.column(table, "v(fail_a)", path)[-1] > 0.5 * max(sr.column(table, "v(rst_a)", path))
+    fail = ended_with_fail(table, path)
     edges = sr.rising_edges(times, sr.column(table, "v(spike)", path))
     rate = sr.spike_rate(edges, after=done, skip=skip, periods=periods)
     return {
