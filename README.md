@@ -81,7 +81,7 @@ the kit's sf and fs corners at both supply and temperature limits, because
 the self-bias moves with NMOS against PMOS threshold. All are met in the same run.
 
 The whole CI (`.ci/run` on a clean clone with an empty HOME) took
-488 s (about 8 minutes) on the eight cores of this machine, ending SIGNOFF OPEN.
+458 s (under 8 minutes) on the eight cores of this machine, ending SIGNOFF OPEN.
 
 ## 3. Sign-off
 
