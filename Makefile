@@ -13,7 +13,7 @@ CONFIG   := signoff/alkif.toml
 
 XSCHEM   := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all views netlist neuron test unit signoff crossings clean
+.PHONY: all views netlist layout neuron test unit signoff crossings clean
 
 #------------------------------------------------------------------------------
 # Views and the neuron at typical
@@ -29,6 +29,19 @@ build/xschem/%.spice: xschem/%.sch xschemrc
 	@mkdir -p build/xschem $(HOME)/.xschem
 	$(XSCHEM) -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
+
+#------------------------------------------------------------------------------
+# Drawn core
+#------------------------------------------------------------------------------
+
+MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+LAYOUT_CELLS ?= synapse membrane comparator
+
+layout:
+	@mkdir -p build/layout
+	rm -f $(LAYOUT_CELLS:%=build/layout/%.gds)
+	cd build/layout && CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
+	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || { echo "no layout written for $$cell"; exit 1; }; done
 
 neuron: views
 	signoff sim $(CONFIG) transfer --corner tt | grep -E 'transfer tt|rate_'
