@@ -10,10 +10,11 @@ PYTHON   ?= python3
 CELLS    := synapse input_select membrane comparator oneshot trim_dac bias
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/alkif.toml
+CONFIGS  := signoff/alkif.toml signoff/synapse.toml signoff/membrane.toml signoff/comparator.toml
 
 XSCHEM   := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all views netlist layout neuron test unit signoff crossings clean
+.PHONY: all views netlist layout layout-picture neuron test unit signoff crossings clean
 
 #------------------------------------------------------------------------------
 # Views and the neuron at typical
@@ -43,6 +44,10 @@ layout:
 	cd build/layout && CELLS="$(LAYOUT_CELLS)" magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/core.tcl </dev/null
 	@for cell in $(LAYOUT_CELLS); do test -s build/layout/$$cell.gds || { echo "no layout written for $$cell"; exit 1; }; done
 
+# doc/core_layout.png, committed
+layout-picture: layout
+	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} scripts/core_layout.py doc/core_layout.png
+
 neuron: views
 	signoff sim $(CONFIG) transfer --corner tt | grep -E 'transfer tt|rate_'
 
@@ -55,20 +60,27 @@ test: unit signoff
 unit:
 	$(PYTHON) -m pytest -q tests
 
-signoff: views
-	signoff run $(CONFIG)
-	@echo "Open items (signoff/pending):"
-	@cat signoff/pending
+# Every configuration runs whole, and a failed one fails the target after the
+# rest have run.
+signoff: views layout
+	@failed=""; \
+	for config in $(CONFIGS); do \
+	    signoff run $$config || failed="$$failed $$config"; \
+	done; \
+	echo "Open items (signoff/pending):"; \
+	cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "signoff failed:$$failed"; exit 1; fi
 
 #------------------------------------------------------------------------------
 # Corner crossings, outside CI
 #------------------------------------------------------------------------------
 
-CROSS_BENCH ?= synapse
-CROSS_POST  ?= python3 measure/mirror_error.py
+# Every block's bench by default; CROSS_BENCHES takes BENCH or CONFIG:BENCH
+CROSS_BENCHES ?=
+CROSS_JOBS    ?= 2
 
 crossings: views
-	$(PYTHON) scripts/crossings.py $(CROSS_BENCH) $(if $(CROSS_POST),--post "$(CROSS_POST)")
+	$(PYTHON) scripts/crossings.py $(CROSS_BENCHES) --jobs $(CROSS_JOBS)
 
 clean:
 	rm -rf build

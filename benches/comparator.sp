@@ -95,6 +95,12 @@ foreach level 375m 500m 621m
     let delay = (tout - tcross) * 1e9
     echo "delay_{$rate}_{$level}_ns = $&delay"
     if $rate = 2u
+      meas tran tlow when v(inp)=0.1 rise=1
+      meas tran thigh when v(inp)=0.35 rise=1
+      meas tran qin integ i(vinp) from=tlow to=thigh
+      let cin = abs(qin) / 0.25 * 1e15
+      echo "cin_{$level}_ff = $&cin"
+      set cin = "$&cin"
       meas tran iidle avg i(vdd) from=20n to=tcross
       meas tran ion avg i(vdd) from=$peak to=$drop
       let supply = -iidle * 1e6
@@ -114,6 +120,7 @@ end
 * INN at 0.621 V, the last level, is the worst for both
 echo "supply_ua = $supply"
 echo "tail_margin_mv = $tail_margin"
+echo "cin_ff = $cin"
 .endc
 
 .end

@@ -23,7 +23,7 @@ ibias  ibias 0 1u
 
 * pixel sink, sensed for the post script
 vpix   iin pixs 0
-ipix   pixs 0 pwl(0 1u  21u 1u  21.1u 5u  23u 5u  23.1u 1u  30u 1u  30.1u 10u  31u 10u  31.1u 0.1u)
+ipix   pixs 0 pwl(0 1u  21u 1u  21.1u 5u  23u 5u  23.1u 1u  30u 1u  30.1u 10u  34u 10u  34.1u 0.1u)
 
 * reset from the bench through 50 ohm
 vrst   rst_src 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
@@ -36,7 +36,7 @@ crst   rst_a 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(spike) v(rst_a) v(done_a) v(fail_a) i(vpix)
-tran 1n 100u 0 2n
+tran 1n 104u 0 2n
 wrdata conversion.txt v(spike) v(rst_a) v(done_a) v(fail_a) i(vpix)
 .endc
 .end

@@ -15,6 +15,14 @@ vsense  in     column 0
 ipixel  column 0 100n
 ccolumn column 0 1p
 
+* bias device replica, source held at the cell's IN
+xreplica replica_drain vdd replica_source 0 sky130_fd_pr__nfet_01v8 L=0.15 W=11 nf=2
++ ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
++ pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
++ nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
+ireplica 0 replica_drain 100n
+vreplica replica_source 0 0
+
 .control
 set wr_singlescale
 set wr_vecnames
@@ -45,11 +53,16 @@ foreach level 0 0.35 0.65 0.7
   end
 end
 
-* bias device at 100 nA, from the device probes
+* bias device at 100 nA
+* The cell's devices can't be probed once it is extracted, so V_DSAT comes
+* from the replica at the same V_GS, V_SB and current.
 alter ipixel dc = 100n
 alter vout dc = 0.35
 op
-let bias_margin = 1000*(@m.xdut.xmnb.msky130_fd_pr__nfet_01v8[vds] - @m.xdut.xmnb.msky130_fd_pr__nfet_01v8[vdsat])
+let v_source = v(in)
+alter vreplica dc = $&v_source
+op
+let bias_margin = 1000*(v(xdut.x) - v(in) - @m.xreplica.msky130_fd_pr__nfet_01v8[vdsat])
 echo "bias_sat_margin_mv = $&bias_margin"
 .endc
 

@@ -15,8 +15,9 @@ xcompare   VDD VSS VMEM VTH VBP COMP                              comparator
 xoneshot   VDD VSS COMP VBN VBP RST SPIKE                         oneshot
 xbias      VDD VSS IBIAS VBP VBN                                  bias
 
-* Estimated wire loads of the schematic, to be replaced by each block's
-* extracted capacitance once it is drawn. VMEM's share counts in its 0.1 pF.
+* Routing between the blocks, which is not drawn. A drawn block brings its
+* own wiring in its extracted netlist, so these stand for the routes alone.
+* VMEM's share counts in its 0.1 pF.
 cwire_in    IN    VSS 20f
 cwire_vmem  VMEM  VSS 15f
 cwire_vth   VTH   VSS 10f
