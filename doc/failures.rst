@@ -183,3 +183,38 @@ the fix that was kept. Figures name the bench and corner that gave them.
    spikes where six are needed (fourth spike, then two periods). The level
    now lasts 70 us and the run starts with VMEM at 0 V, so the first spike
    time no longer depends on the threshold against the starting voltage.
+
+6. Drawn core
+=============
+
+6.1 Via1 on the bare drain strips of the synapse
+   The first synapse layout put via1 straight on the 0.23 um wide metal1
+   source and drain strips, and Magic's DRC gave 504 errors of via.5a (metal1
+   enclosure of via1). Every via1 now lands on a 0.32 um metal1 pad.
+
+6.2 Stray via2 in the synapse
+   A via2 was left at (-14.85, 19.475) with no metal2 under it, from a
+   track that had moved. KLayout's DRC flagged it and the via was removed.
+
+6.3 Metal1 neck at the reset switch drain
+   The membrane's metal1 from the reset nfet drain to the MIM jogged at the
+   device edge and left a neck under the 0.14 um minimum width. The jog now
+   starts 2.6 um above the device.
+
+6.4 Metal3 minimum area at the via stacks
+   The via stacks from metal1 to metal4 in the membrane landed on 0.4 um
+   squares of metal3, below its 0.24 um2 minimum area. The metal3 landing
+   is 0.6 um square.
+
+6.5 Membrane load counted twice by extraction
+   The drawn membrane extracted 106.7 to 107.8 fF of load beyond the MIM
+   against 20 fF (membrane bench, three corners), while its schematic with
+   the switch's junctions gives 7.4 fF at tt. The extraction counts the
+   metal4 that contacts the MIM top plate as metal4 over metal3 (84 aF/um2),
+   where the top plate lies between them and shields it, so about 82 fF is
+   the MIM counted a second time. The figure falls as less of the top plate
+   is covered by metal4. The layout keeps full via3 coverage of the top plate
+   and the row stays pending as a fault of the extraction. On the whole
+   neuron at tt this load makes the untrimmed rate at 1 uA and code 32 read
+   -6.21 % extracted against -1.66 % on the schematic (transfer bench), which
+   calibration removes.
