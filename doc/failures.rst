@@ -58,6 +58,35 @@ the fix that was kept. Figures name the bench and corner that gave them.
    2 uA value against a block budget of 0.5 %, because MP3 runs closer to
    triode there.
 
+1.9 Mirror gain at 100 nA against 2 uA spread by mismatch
+   The sigma of the mirror gain at 100 nA against its own gain at 2 uA is
+   0.762 % on the extracted synapse and 0.832 % on the schematic
+   (mirror_flatness bench, 30 seeds at tt), against 0.4666 % (3 sigma
+   1.4 %). The kit gives pfet_01v8_lvt threshold mismatch only, so the
+   spread is the mirror pair's, and the cascodes add under 0.02 %. It
+   falls with area and with W/L, but the mirror V_SD lies inside V_SG1, so a
+   total W/L above about 3 leaves less than 100 mV at 30 nA on the fast,
+   hot corners, and the start-up at 100 nA on ss_cold grows with the gate
+   area. Three sizings were run on copies of the synapse, with the mirror
+   bench at three corners, the eight sf and fs crossings and the start-up
+   bench:
+
+   ========================================= ============ =========== =====================================
+   Mirror a side, cascodes a side            Sigma 100 nA Start-up    Outcome
+   ========================================= ============ =========== =====================================
+   4 x 10/20 (800 um2), 2 x 50/2             0.496 %      over 20 us  both missed
+   4 x 17/4.24 (288 um2, W/L 16), 2 x 50/2   0.462 %      5.09 us     V_SD 29 mV at fs hot, error 16.6 %
+   4 x 9.2/12.25 (451 um2), 2 x 100/0.5      0.595 %      9.21 us     sigma missed, every other row held
+   ========================================= ============ =========== =====================================
+
+   The last, scaled to 793 um2 a side, meets the sigma (0.449 %) and takes
+   20.4 us to start. It also raises the systematic gain at 100 nA on ff_hot
+   from +0.61 % to +1.37 %, because the short cascodes run closer to triode.
+   The landed mirror was kept and the row stays listed with its best figure.
+   Closing it needs a change of topology, such as a start-up aid that pulls
+   X down after the supply ramp. Note that the lvt pfet model ends at
+   L = 20 um, and a longer device stops the run with an empty netlist.
+
 2. Trim DAC
 ===========
 
@@ -183,6 +212,14 @@ the fix that was kept. Figures name the bench and corner that gave them.
    spikes where six are needed (fourth spike, then two periods). The level
    now lasts 70 us and the run starts with VMEM at 0 V, so the first spike
    time no longer depends on the threshold against the starting voltage.
+
+5.7 Conversion window holding the step
+   The conversion measurement took each fast level from the second spike
+   after its step, so it read periods still settling (at ff_hot the 10 uA
+   level read -4.26 % against -1.97 % settled, extracted synapse and
+   membrane). Each level is now read over its last periods (four, or two at
+   100 nA), and successive periods must agree within 0.2 % or the
+   measurement fails. The 10 uA level is held 3.9 us.
 
 6. Drawn core
 =============

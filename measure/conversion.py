@@ -5,6 +5,8 @@
 
 Reads conversion.txt from $SIGNOFF_DIR (or the folder given). The pixel
 levels and step times are taken from the recorded pixel current, i(vpix).
+Each level is read over its last periods, where the rate has settled from
+the step, and those periods must agree.
 """
 
 import os
@@ -16,9 +18,13 @@ from measure import spike_rate as sr
 from measure.startup import ended_with_fail
 
 STEP_REL    = 0.01            # a change of 1 % starts a new level
-SLOW_BELOW  = 0.2e-6          # levels this low are measured from the fourth spike
-SLOW_AGREE  = 0.2             # and two successive periods must agree, %
 MIN_LEVEL_S = 0.5e-6          # shortest pixel level; shorter pieces are step ramps
+SETTLED_PCT = 0.2             # successive periods of a window agree, %
+SLOW_BELOW  = 0.2e-6          # levels this low take the slow window
+
+# Windows: periods, and spikes of the level that come before them at least
+FAST_WINDOW = (4, 1)
+SLOW_WINDOW = (2, 3)
 
 
 def levels(times, current, min_length=MIN_LEVEL_S):
@@ -38,13 +44,17 @@ def levels(times, current, min_length=MIN_LEVEL_S):
 
 
 def level_rate(edges, after, end, level):
-    """Rate of one pixel level from the spikes between `after` and `end`:
-    from the second spike, or from the fourth with two agreeing periods
-    when the level is slow."""
-    slow = level < SLOW_BELOW
-    return sr.spike_rate([edge for edge in edges if edge <= end], after=after,
-                         skip=3 if slow else 1, periods=2 if slow else 4,
-                         agree_pct=SLOW_AGREE if slow else None)
+    """Rate over the last periods of the spikes between `after` and `end`.
+
+    The first spikes after a step are never in the window, and the
+    successive periods of the window must agree within SETTLED_PCT, or the
+    rate had not settled before the level ended."""
+    periods, skip = SLOW_WINDOW if level < SLOW_BELOW else FAST_WINDOW
+    inside = [edge for edge in edges if after < edge <= end]
+    needed = skip + periods + 1
+    if len(inside) < needed:
+        raise sr.MeasurementError(f"{len(inside)} spikes from {after:.4g} s to {end:.4g} s, {needed} needed")
+    return sr.spike_rate(inside[-periods - 1:], after=after, skip=0, periods=periods, agree_pct=SETTLED_PCT)
 
 
 def level_errors(table, path, start=0.0):

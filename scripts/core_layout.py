@@ -11,6 +11,7 @@ Run with the Python that has KLayout's module ($PYTHON_EXE), after
 import argparse
 import os
 import sys
+import tempfile
 
 import klayout.db as db
 import klayout.lay as lay
@@ -68,7 +69,8 @@ def main(argv=None):
     args = parser.parse_args(argv)
 
     layout = merged_layout(args.gds_dir)
-    layout_file = os.path.join(os.path.dirname(args.output) or ".", ".core_layout.gds")
+    scratch = tempfile.mkdtemp(prefix="core_layout")
+    layout_file = os.path.join(scratch, "core.gds")
     layout.write(layout_file)
 
     view = lay.LayoutView()
@@ -87,6 +89,7 @@ def main(argv=None):
         view.save_image(args.output, args.width, args.height)
     finally:
         os.remove(layout_file)
+        os.rmdir(scratch)
     print(f"wrote {args.output}")
     return 0
 
