@@ -20,12 +20,14 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path[:0] = [str(ROOT), str(ROOT / "scripts")]
 
-from crossings import SPICEINIT, rewrite          # noqa: E402
+from crossings import rewrite                     # noqa: E402
 from measure import mirror_error                  # noqa: E402
 
 PROCESSES    = ("sf", "fs")
 TEMPERATURES = (-40, 85)
 SUPPLIES     = (1.62, 1.98)
+
+SPICEINIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset numdgt=10\nset ngbehavior=hsa\n"
 
 
 def deck(header, netlist, process, temp, vdd):

@@ -1,0 +1,380 @@
+..
+   crossings.rst   Block benches at the corner crossings
+
+======================
+ALKIF corner crossings
+======================
+
+1. Crossings
+============
+
+The three sign-off corners move process, supply, temperature and passives
+together: tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C, resistors and
+capacitors high) and ff_hot (1.98 V, 85 C, resistors and capacitors low).
+The specification's ranges (1.62 to 1.98 V, -40 to 85 C) also allow
+corners where they move apart. Each block's shortest bench and the
+neuron's transfer bench were run once at each of the crossings below,
+outside CI.
+
+The crossings are listed in the following table.
+
+==============  =======  ===========  ======  =========================
+Crossing        Process  Temperature  Supply  Resistors and capacitors
+==============  =======  ===========  ======  =========================
+ss_cold         ss       -40 C        1.62 V  high
+ss_cold_rc_low  ss       -40 C        1.62 V  low
+ss_hot_low      ss       85 C         1.62 V  high
+ff_hot_low      ff       85 C         1.62 V  low
+ff_hot_rc_high  ff       85 C         1.98 V  high
+sf_cold_low     sf       -40 C        1.62 V  typical
+sf_cold_high    sf       -40 C        1.98 V  typical
+sf_hot_low      sf       85 C         1.62 V  typical
+sf_hot_high     sf       85 C         1.98 V  typical
+fs_cold_low     fs       -40 C        1.62 V  typical
+fs_cold_high    fs       -40 C        1.98 V  typical
+fs_hot_low      fs       85 C         1.62 V  typical
+fs_hot_high     fs       85 C         1.98 V  typical
+==============  =======  ===========  ======  =========================
+
+ss_cold repeats the sign-off corner. Its deck, as rewritten, is the one
+that signoff writes for ss_cold apart from the title line, so its figures
+check the rewrite.
+
+2. Method
+=========
+
+``make crossings`` runs scripts/crossings.py on the synapse, input select,
+one-shot, trim DAC and bias benches of signoff/alkif.toml, the membrane
+bench of signoff/membrane.toml, the transfer bench and the comparator bench
+of signoff/comparator.toml, in that order, with two ngspice runs at a time and one thread each. The deck and
+cells of each bench come from ``signoff sim CONFIG BENCH --corner tt
+--schematic``. Each crossing swaps the kit's FET, resistor and capacitor
+parameter files, corner and rescap files, ``.temp`` and ``vdd`` in a copy,
+and runs ngspice and the bench's post script in its own folder under
+build/crossings. The tt deck is run the same way as the reference.
+
+A bench is held to the rows of its own configuration that apply at every
+corner, so rows with a corner list or mismatch samples are left out.
+Stretch rows are printed and gate nothing. A crossing fails when ngspice
+or the post script exits with an error, when the log holds an error or a
+failed measure, when a figure printed at tt is missing, or when a row is
+missed. The target then exits non-zero.
+
+Every figure below is a schematic figure, the drawn synapse and membrane
+included. The tables were written by scripts/crossings.py into
+build/crossings/BENCH/table.rst and are copied here unchanged. They come
+from one run of ``make crossings CROSS_JOBS=2`` on 2026-12-25, started at
+18:14 UTC, with the comparator as netlisted at 17:58 UTC (M5 at 2.6/0.15).
+The column rows gives ``met`` or the rows missed.
+
+3. Results
+==========
+
+3.1 Synapse
+-----------
+
+The synapse bench is held to synapse_accuracy (at most 3 %) and the
+stretch row synapse_30n. Its results are given in the following table.
+
+==============  ===============  =============  ==========  ==================  ===================  ========  =====================
+crossing        error_worst_pct  error_30n_pct  vsd_min_mv  bias_sat_margin_mv  gain_ratio_100n_pct  in_10u_v  rows
+==============  ===============  =============  ==========  ==================  ===================  ========  =====================
+tt              0.4438           0.1144         244.8       125.4               -0.1928              0.8531    met
+ss_cold         0.5295           0.17           151.4       23.65               -0.3576              0.5516    met
+ss_cold_rc_low  0.5295           0.17           151.4       23.65               -0.3576              0.5516    met
+ss_hot_low      0.3605           0.1416         252.9       110.2               -0.1725              0.6597    met
+ff_hot_low      0.6394           1.598          180.2       183.1               0.5417               0.7867    met
+ff_hot_rc_high  0.7197           1.704          180.5       202.9               0.605                1.144     met
+sf_cold_low     0.551            0.374          109         -35.09              -0.1712              0.5077    met
+sf_cold_high    0.7749           0.4598         114.2       -31.7               -0.3127              0.8676    met
+sf_hot_low      0.4493           0.1791         178.9       -0.03095            -0.2719              0.619     met
+sf_hot_high     0.5772           0.1828         194.3       23.03               -0.3917              0.9787    met
+fs_cold_low     0.2931           0.1358         291.6       222.5               -0.0129              0.7144    met
+fs_cold_high    0.3764           0.188          312.8       247.7               0.0156               1.066     met
+fs_hot_low      1.801            4.138          122.8       311.1               1.685                0.8079    synapse_30n (stretch)
+fs_hot_high     1.892            4.256          122.9       336.7               1.746                1.153     synapse_30n (stretch)
+==============  ===============  =============  ==========  ==================  ===================  ========  =====================
+
+synapse_accuracy is met at every crossing, with 1.89 % at fs_hot_high. The
+stretch row is missed at fs and 85 C, where MP3 runs close to triode at
+30 nA. The bias device leaves saturation at sf and -40 C (-35.1 mV), as
+recorded in the design review (finding C4), and the mirror V_SD stays at
+109 mV or more. The gain at 100 nA rises to 1.75 % above its 2 uA value at
+fs_hot_high, more than three times the 0.5 % block budget.
+
+3.2 Input select
+----------------
+
+The input select bench is held to input_select_leakage (at most 0.1 nA)
+and input_select_drop (at most 50 mV at 10 uA). Its results are given in
+the following table.
+
+==============  =============  ===========  =================
+crossing        leak_worst_na  drop_10u_mv  rows
+==============  =============  ===========  =================
+tt              0.00463        12.74        met
+ss_cold         0.003512       6.785        met
+ss_cold_rc_low  0.003512       6.785        met
+ss_hot_low      0.01126        12.93        met
+ff_hot_low      0.0116         19.5         met
+ff_hot_rc_high  0.01295        24.56        met
+sf_cold_low     0.003589       4.099        met
+sf_cold_high    0.005002       4.587        met
+sf_hot_low      0.01151        6.939        met
+sf_hot_high     0.01285        7.951        met
+fs_cold_low     0.003564       31.49        met
+fs_cold_high    0.004894       43.09        met
+fs_hot_low      0.01131        51.28        input_select_drop
+fs_hot_high     0.01263        61.11        input_select_drop
+==============  =============  ===========  =================
+
+The pixel switch misses its drop at fs and 85 C (section 4).
+
+3.3 One-shot
+------------
+
+The one-shot bench is held to reset_width (1 to 2 ns) and
+oneshot_recovers. Its results are given in the following table.
+
+==============  ============  =========  ========  =================  ===========
+crossing        rst_width_ns  recovered  td_2u_ns  oneshot_supply_ua  rows
+==============  ============  =========  ========  =================  ===========
+tt              1.298         1          4.188     1.492              met
+ss_cold         1.677         1          4.793     0.8949             met
+ss_cold_rc_low  1.691         1          4.689     1.12               met
+ss_hot_low      1.277         1          4.536     1.135              met
+ff_hot_low      1.152         1          3.42      2.182              met
+ff_hot_rc_high  1.22          1          3.809     4.008              met
+sf_cold_low     1.972         1          4.739     0.9659             met
+sf_cold_high    1.804         1          4.491     1.646              met
+sf_hot_low      1.486         1          4.458     1.385              met
+sf_hot_high     1.526         1          4.545     2.422              met
+fs_cold_low     1.285         1          4.014     1.052              met
+fs_cold_high    1.116         1          3.853     1.693              met
+fs_hot_low      0.999         1          3.883     1.615              reset_width
+fs_hot_high     0.974         1          3.914     2.825              reset_width
+==============  ============  =========  ========  =================  ===========
+
+The reset pulse spans 0.974 ns (fs_hot_high) to 1.972 ns (sf_cold_low),
+a ratio of 2.02 against the 2.0 of the row's window (section 4). In an
+earlier run, on the comparator as netlisted at 17:34 UTC (M5 at 1.8/0.15),
+the trip offset was +4.8 to +12.6 mV at ss_hot_low and the fs crossings.
+With VTH at 0 V COMP then fell after each reset, the re-fire section saw
+one or two pulses in its window, its sixth-edge measure failed and those
+runs failed. The re-fire test holds only while the comparator's offset is
+negative.
+
+3.4 Trim DAC
+------------
+
+The trim DAC bench is held to dac_monotonic. Its results are given in the
+following table.
+
+==============  =========  ===========  ============  ==============  =========  ====
+crossing        monotonic  vth_code0_v  vth_code63_v  error_worst_mv  settle_ns  rows
+==============  =========  ===========  ============  ==============  =========  ====
+tt              1          0.3749       0.6209        0.0117          67.57      met
+ss_cold         1          0.3749       0.6209        0.00993         78.65      met
+ss_cold_rc_low  1          0.3748       0.6208        0.007584        60.65      met
+ss_hot_low      1          0.3749       0.6209        0.009004        83.79      met
+ff_hot_low      1          0.3748       0.6208        0.007067        60.03      met
+ff_hot_rc_high  1          0.3749       0.6209        0.01656         77.86      met
+sf_cold_low     1          0.3749       0.6209        0.008865        64.12      met
+sf_cold_high    1          0.3749       0.6209        0.01474         62.83      met
+sf_hot_low      1          0.3749       0.6209        0.008068        68.14      met
+sf_hot_high     1          0.3749       0.6209        0.01417         66.39      met
+fs_cold_low     1          0.3749       0.6209        0.008919        72.2       met
+fs_cold_high    1          0.3749       0.6209        0.01475         66.86      met
+fs_hot_low      1          0.3749       0.6209        0.008111        76.86      met
+fs_hot_high     1          0.3749       0.6209        0.01419         72.9       met
+==============  =========  ===========  ============  ==============  =========  ====
+
+The string is monotonic with every code at every crossing, and its taps
+move by less than 0.1 mV.
+
+3.5 Bias
+--------
+
+The bias bench is held to bias_current (at most 3 uA). Its results are
+given in the following table.
+
+==============  =========  ======  ======  ====
+crossing        supply_ua  vbp_v   vbn_v   rows
+==============  =========  ======  ======  ====
+tt              2.115      1.247   0.67    met
+ss_cold         2.041      0.867   0.735   met
+ss_cold_rc_low  2.041      0.867   0.735   met
+ss_hot_low      2.084      1.075   0.6576  met
+ff_hot_low      2.135      1.246   0.6135  met
+ff_hot_rc_high  2.188      1.605   0.6166  met
+sf_cold_low     2.041      0.8126  0.6754  met
+sf_cold_high    2.112      1.172   0.6789  met
+sf_hot_low      2.083      1.022   0.5978  met
+sf_hot_high     2.139      1.382   0.6012  met
+fs_cold_low     2.083      1.097   0.7493  met
+fs_cold_high    2.147      1.457   0.7522  met
+fs_hot_low      2.151      1.3     0.6741  met
+fs_hot_high     2.203      1.66    0.6771  met
+==============  =========  ======  ======  ====
+
+3.6 Membrane
+------------
+
+The membrane bench is held to membrane_reset (±2 mV) and membrane_load (at
+most 20 fF), both rows of the membrane's own configuration. Its results
+are given in the following table.
+
+==============  =================  =============  ============  ==============
+crossing        reset_residual_mv  extra_load_ff  rst_width_ns  rows
+==============  =================  =============  ============  ==============
+tt              0.9706             7.425          1.066         met
+ss_cold         1.829              7.882          1.129         met
+ss_cold_rc_low  0.3826             7.882          1.129         met
+ss_hot_low      10.18              8.067          1.095         membrane_reset
+ff_hot_low      2.531              6.868          1.077         membrane_reset
+ff_hot_rc_high  3.261              6.868          1.061         membrane_reset
+sf_cold_low     0.13               6.331          1.137         met
+sf_cold_high    -0.223             6.331          1.081         met
+sf_hot_low      3.358              6.461          1.096         membrane_reset
+sf_hot_high     1.161              6.461          1.065         met
+fs_cold_low     0.5875             8.278          1.068         met
+fs_cold_high    -0.1117            8.278          1.048         met
+fs_hot_low      6.662              8.472          1.058         membrane_reset
+fs_hot_high     2.192              8.472          1.042         membrane_reset
+==============  =================  =============  ============  ==============
+
+The reset depth is missed at 85 C on every process but sf at 1.98 V, with
+10.2 mV at ss_hot_low (section 4).
+
+3.7 Neuron
+----------
+
+The transfer bench runs the whole neuron untrimmed and is held to
+trim_reach_low and trim_reach_high (at least 5 %). transfer_typical
+applies at tt alone. Its results are given in the following table.
+
+==============  ===============  ===============  ================  ===============  =============  =============  ====
+crossing        reach_below_pct  reach_above_pct  error_1u_mid_pct  q_flat_100n_pct  q_flat_1u_pct  q_flat_5u_pct  rows
+==============  ===============  ===============  ================  ===============  =============  =============  ====
+tt              22.38            27.85            -3.61             -0.6667          -0.3521        0.8721         met
+ss_cold         31.09            13               -14.33            -0.643           -0.402         1.223          met
+ss_cold_rc_low  12.52            43.14            8.773             -0.8373          -0.4984        1.462          met
+ss_hot_low      30.75            13.6             -14.18            -0.6954          -0.2458        0.8752         met
+ff_hot_low      12.09            55.02            10.41             8.415            9.383          10.91          met
+ff_hot_rc_high  30.58            20.19            -13.09            -1.329           -0.4721        0.4551         met
+sf_cold_low     22.23            27.91            -3.186            -0.8495          -0.4696        1.149          met
+sf_cold_high    21.98            28.23            -2.93             -0.6719          -0.4439        1.302          met
+sf_hot_low      22.21            28.25            -10.59            -0.5929          7.904          11.37          met
+sf_hot_high     22               28.57            -3.024            -0.4081          -0.2511        1.253          met
+fs_cold_low     22.99            25.77            -4.379            -0.8151          -0.3713        0.9047         met
+fs_cold_high    22.72            26.92            -4.137            -0.6687          -0.2851        0.8996         met
+fs_hot_low      21.72            35.48            -2.076            2.683            4.796          6.408          met
+fs_hot_high     22.18            36.71            -2.358            -2.062           -0.2659        1.229          met
+==============  ===============  ===============  ================  ===============  =============  =============  ====
+
+Both reach rows are met at every crossing. Six of the 84 transient runs
+hold one period that differs from the others by 5 to 40 %: c32_2u at
+ff_hot_low, fs_cold_high and fs_hot_low, c32_5u at ff_hot_rc_high, c32_1u
+and c32_5u at sf_hot_low. The bench's ``tran 1n`` leaves ngspice a 1 ns
+largest step, which resolves the 1.1 ns reset only coarsely: widths read
+1.01 instead of 1.15 ns, and now and then the reset ends as a runt of
+0.15 ns that leaves VMEM at 173 mV (c32_5u, ff_hot_low). The same runs with
+a 0.25 ns largest step gave regular periods (573.8 to 574.0 ns for code 63
+at ff_hot_low, where the 1 ns step had given one of 362.7 ns), at 2.3 times
+the run time. The flatness figures at ff_hot_low, sf_hot_low and
+fs_hot_low, and error_1u_mid_pct at sf_hot_low, are therefore not figures
+of the circuit. In an earlier run of this
+target, on the comparator before its last change, the same fault put
+trim_reach_low at 3.92 % at ff_hot_low and q_flat_1u_pct at -3.65 % at tt.
+
+At fs_hot_high, whose runs are regular, the charge per spike at 100 nA is
+2.06 % below its value at 2 uA, just outside the ±2 % system budget of the
+design review (finding R3). It follows the synapse gain of section 3.1.
+
+3.8 Comparator
+--------------
+
+The comparator bench is held to comparator_lag (at most 4 ns). Its
+results are given in the following table.
+
+==============  ======  ================  ==================  ==============  ===================  =========  ====
+crossing        lag_ns  delay_2u_500m_ns  delay_100n_621m_ns  offset_500m_mv  tail_margin_621m_mv  supply_ua  rows
+==============  ======  ================  ==================  ==============  ===================  =========  ====
+tt              3.07    2.459             3.07                -1.837          531.4                32.46      met
+ss_cold         3.3     2.457             3.3                 1.425           225.3                30.99      met
+ss_cold_rc_low  3.3     2.457             3.3                 1.425           225.3                30.99      met
+ss_hot_low      3.66    2.625             3.66                -0.279          353.4                32.98      met
+ff_hot_low      2.61    1.891             2.61                -9.598          505.3                38         met
+ff_hot_rc_high  2.72    2.135             2.72                -8.827          822.5                37.28      met
+sf_cold_low     2.8     2.31              2.8                 -0.9164         197.5                31.57      met
+sf_cold_high    2.67    2.344             2.67                -1.702          506.9                33.46      met
+sf_hot_low      3.1     2.548             3.1                 -2.638          329                  33.32      met
+sf_hot_high     3.08    2.65              3.08                -3.502          640                  34.71      met
+fs_cold_low     2.92    2.173             2.92                0.7132          411.5                30.3       met
+fs_cold_high    2.99    2.336             2.99                -0.5325         729.3                31.5       met
+fs_hot_low      2.64    2.115             2.64                -7.329          520.1                48.99      met
+fs_hot_high     2.84    2.124             2.84                -8.555          840.4                48.62      met
+==============  ======  ================  ==================  ==============  ===================  =========  ====
+
+comparator_lag is met at every crossing, with 3.66 ns at ss_hot_low. The
+bench's own tail_margin_mv reads 10 at every corner and is not shown: it
+starts at 10 and is lowered by ``if margin < margin_least``, where ngspice
+reads ``<`` as a redirection. The supply current reaches 49.0 uA at
+fs_hot_low, above the comparator's 40 uA share of the power budget.
+
+4. Misses and proposed mends
+============================
+
+Each miss was traced on copies of the crossing's netlist under a scratch
+folder, with the bench unchanged. The schematics themselves were not
+changed. The misses and the mends that were simulated are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 14 16 30 30
+
+   * - Block
+     - Crossings
+     - Row and figure
+     - Cause
+     - Proposed mend
+   * - Input select
+     - fs_hot_low, fs_hot_high
+     - input_select_drop: 51.3 and 61.1 mV
+     - The pixel switch XMNPIX (4/0.15) has its gate at VDD and its drain at
+       IN, which sits one MNB gate-source voltage below VDD. It
+       therefore gets the gate drive of the 11 um bias device at the
+       same 10 uA. fs at 85 C puts IN highest (1.15 V at 1.98 V).
+     - XMNPIX at W = 8 (two 4 um fingers): 28.7 mV at fs_hot_high, 23.5 mV at
+       fs_hot_low, 6.0 mV at tt. The leakage rises to 0.016 nA at
+       most.
+   * - One-shot
+     - fs_hot_low, fs_hot_high
+     - reset_width: 0.999 and 0.974 ns
+     - The pulse spans 0.974 to 1.972 ns over the crossings, wider than the 1
+       to 2 ns window. A 7 % larger delay capacitor XMCW lengthened it
+       by 5.6 % at fs_hot_high and 6.0 % at sf_cold_low, so the
+       starved ramp on widthdel makes about 80 % of the width and
+       spreads by 2.1 times itself.
+     - No size of XMCW alone fits: W = 1.44 gave 1.000 and 1.957 ns, W = 1.47
+       gave 1.031 and 2.003 ns (fs_hot_high and sf_cold_low, earlier
+       comparator). The spread of the ramp must shrink, so its current
+       (XMW3 from VBN) or its trip level (XMQ1 and XMQ2) has to track
+       process. No such change was simulated.
+   * - Membrane
+     - 85 C except sf_hot_high
+     - membrane_reset: 2.19 to 10.2 mV (ss_hot_low)
+     - At 85 C the 12/0.15 reset switch loses mobility, and at 1.62 V gate
+       drive too, so a 1.04 to 1.10 ns RST leaves 2 pF undischarged.
+     - XM1 at 18/0.15 with three fingers: residual within ±0.71 mV at tt,
+       ss_cold and the six 85 C crossings that missed, extra load 10.7
+       to 14.3 fF, switch leakage 0.11 nA at most (sf_hot_low). The
+       drawn membrane must follow.
+   * - Neuron
+     - ff_hot_low, ff_hot_rc_high, fs_cold_high, fs_hot_low, sf_hot_low
+     - no row missed; flatness figures void
+     - A 1 ns largest step in the transfer bench gives runt resets (section
+       3.7).
+     - A 0.25 ns largest step in the transfer bench's tran lines, and a check
+       in the transfer measurement that the periods it averages agree.
