@@ -9,12 +9,14 @@ ALKIF comparator bench
 * Supplies and bias
 *------------------------------------------------------------------------------
 
+* VBP comes from a copy of the bias cell's diode, so that the drawn
+* comparator's own configuration needs no other block.
 vdd      vdd      0  {vdd}
 vddb     vddb     0  {vdd}
 vddl     vddl     0  {vdd}
 vhalf    half     0  {vdd/2}
-ibias    ibias    0  1u
-xbias    vddb 0 ibias vbp vbn bias
+ibias    vbp      0  1u
+xdiode   vbp vbp vddb vddb sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 *------------------------------------------------------------------------------
 * Comparator and load
@@ -40,6 +42,11 @@ vrep     drep     0  1
 xrep     drep vbp vddr vddr sky130_fd_pr__pfet_01v8_lvt L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .control
+
+let lag_worst = 0
+let supply_worst = 0
+let cin_worst = 0
+let margin_least = 1e6
 
 foreach level 375m 500m 621m
 
@@ -70,7 +77,9 @@ foreach level 375m 500m 621m
   let vdsat = abs(@m.xrep.msky130_fd_pr__pfet_01v8_lvt[vdsat])
   let margin = ($sourcedrain - vdsat) * 1000
   echo "tail_margin_{$level}_mv = $&margin"
-  set tail_margin = "$&margin"
+  if margin < margin_least
+    let margin_least = margin
+  end
 
 *------------------------------------------------------------------------------
 * Ramps from 0 V at the slopes of 100 nA, 2 uA and 5 uA on 2 pF
@@ -94,20 +103,27 @@ foreach level 375m 500m 621m
     meas tran tout when v(comp)=v(half) rise=1
     let delay = (tout - tcross) * 1e9
     echo "delay_{$rate}_{$level}_ns = $&delay"
+    if delay > lag_worst
+      let lag_worst = delay
+    end
     if $rate = 2u
       meas tran tlow when v(inp)=0.1 rise=1
       meas tran thigh when v(inp)=0.35 rise=1
       meas tran qin integ i(vinp) from=tlow to=thigh
       let cin = abs(qin) / 0.25 * 1e15
       echo "cin_{$level}_ff = $&cin"
-      set cin = "$&cin"
+      if cin > cin_worst
+        let cin_worst = cin
+      end
       meas tran iidle avg i(vdd) from=20n to=tcross
       meas tran ion avg i(vdd) from=$peak to=$drop
       let supply = -iidle * 1e6
       let supply_on = -ion * 1e6
       echo "supply_{$level}_ua = $&supply"
       echo "supply_on_{$level}_ua = $&supply_on"
-      set supply = "$&supply"
+      if supply > supply_worst
+        let supply_worst = supply
+      end
     end
     if $rate = 5u
       meas tran vkick find v(inn) at=$kick
@@ -117,10 +133,11 @@ foreach level 375m 500m 621m
   end
 end
 
-* INN at 0.621 V, the last level, is the worst for both
-echo "supply_ua = $supply"
-echo "tail_margin_mv = $tail_margin"
-echo "cin_ff = $cin"
+* worst of the three levels
+echo "lag_ns = $&lag_worst"
+echo "supply_ua = $&supply_worst"
+echo "tail_margin_mv = $&margin_least"
+echo "cin_ff = $&cin_worst"
 .endc
 
 .end

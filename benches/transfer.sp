@@ -34,39 +34,42 @@ set wr_singlescale
 set wr_vecnames
 save v(spike)
 
+* A 0.25 ns largest step resolves the 1.1 ns reset. At 1 ns, ngspice stepped
+* over part of some pulses and left runt resets with VMEM up to 0.17 V.
+
 * code 32 at 1, 2 and 5 uA
 alterparam code = 32
 alterparam ipix = 1u
 reset
-tran 1n 8u
+tran 1n 8u 0 0.25n
 wrdata transfer_c32_1u.txt v(spike)
 
 alterparam ipix = 2u
 reset
-tran 1n 4u
+tran 1n 4u 0 0.25n
 wrdata transfer_c32_2u.txt v(spike)
 
 alterparam ipix = 5u
 reset
-tran 1n 2u
+tran 1n 2u 0 0.25n
 wrdata transfer_c32_5u.txt v(spike)
 
 * code 32 at 100 nA
 alterparam ipix = 0.1u
 reset
-tran 10n 52u
+tran 10n 52u 0 0.25n
 wrdata transfer_c32_100n.txt v(spike)
 
 * trim reach at 2 uA
 alterparam ipix = 2u
 alterparam code = 0
 reset
-tran 1n 4u
+tran 1n 4u 0 0.25n
 wrdata transfer_c0_2u.txt v(spike)
 
 alterparam code = 63
 reset
-tran 1n 5u
+tran 1n 5u 0 0.25n
 wrdata transfer_c63_2u.txt v(spike)
 .endc
 .end

@@ -434,10 +434,366 @@ proc draw_membrane {} {
 }
 
 #==============================================================================
+# Comparator: input pair, loads, tail and second stage
+#==============================================================================
+
+#------------------------------------------------------------------------------
+# Floor plan (um)
+#------------------------------------------------------------------------------
+
+# Units of one row abut on their guard rings, so every pitch is a
+# FIXED_BBOX width. Rings of different devices never share an edge, because
+# their contact rows do not line up (licon.2).
+set comparator_axis_x   40.98   ;# pair, loads and the x riser
+set comparator_pair_y   5.16    ;# rings 0.5 um apart, N-wells merged
+set comparator_load_y   -5.6
+set comparator_stage_y  -5.0    ;# M5 and M8
+
+# pair row, left to right, A = M1 and B = M2
+set comparator_pair_row {DUMMY_PL M1A M2A M2B M1B DUMMY_PR}
+
+# tail row: name, fingers, left edge; M7 follows M6's right edge
+set comparator_tail_row {
+    MTA 15 0.0
+    MTB 15 20.49
+    M6  15 40.98
+}
+set comparator_m5_x  44.2
+set comparator_m8_x  46.3
+set comparator_m5_w  2.6
+
+# metal2 tracks over the pair row, offsets from its centre
+set comparator_pair_track {INN -2.32 tail -1.05 x -0.35 y 0.35 INP 2.32}
+
+# metal2 tracks over the tail row, absolute
+set comparator_tail_track {VDD -0.6 drain 0.6}
+
+# metal3 risers
+set comparator_riser {VDD 34.22 tail 38.56 x 40.98 y 42.6 b 45.3}
+
+set comparator_y_track  -7.0    ;# load drain to M5 gate
+set comparator_b_gate_y 1.32    ;# over M7's gate contact
+set comparator_vss_y    -8.385  ;# bottom side of the load ring
+
+#------------------------------------------------------------------------------
+# Helpers
+#------------------------------------------------------------------------------
+
+proc comparator_paint {layer x1 y1 x2 y2} {
+    box values [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] \
+        [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
+    paint $layer
+}
+
+# via1 of 0.26 um on a 0.32 um metal1 pad, with a 0.4 um metal2 pad
+proc comparator_via1 {x y} {
+    comparator_paint metal1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    comparator_paint metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    comparator_paint via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+# via2 of 0.28 um; the metal3 pad meets the 0.24 um2 minimum area
+proc comparator_via2 {x y} {
+    comparator_paint metal2 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+    comparator_paint metal3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
+    comparator_paint via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# metal2 track 0.4 um high
+proc comparator_track {x1 x2 y} {
+    comparator_paint metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
+}
+
+# metal3 riser 0.6 um wide between two vias
+proc comparator_riser {x y1 y2} {
+    set low  [expr {min($y1, $y2)}]
+    set high [expr {max($y1, $y2)}]
+    comparator_paint metal3 [expr {$x - 0.3}] [expr {$low - 0.3}] [expr {$x + 0.3}] [expr {$high + 0.3}]
+    comparator_via2 $x $y1
+    comparator_via2 $x $y2
+}
+
+# guard ring side tied through mcon to a 0.23 um metal1 strip; the mcon
+# row stops short of the ends for the metal1 end enclosure (m1.5) and, at a
+# corner shared with another side, for the mcon spacing (mcon.2)
+proc comparator_ring {x1 y1 x2 y2 {inset 0.1}} {
+    if {$x2 - $x1 > $y2 - $y1} {
+        comparator_paint viali [expr {$x1 + $inset}] [expr {$y1 - 0.085}] [expr {$x2 - $inset}] [expr {$y1 + 0.085}]
+        comparator_paint metal1 [expr {$x1 - 0.03}] [expr {$y1 - 0.115}] [expr {$x2 + 0.03}] [expr {$y1 + 0.115}]
+    } else {
+        comparator_paint viali [expr {$x1 - 0.085}] [expr {$y1 + $inset}] [expr {$x1 + 0.085}] [expr {$y2 - $inset}]
+        comparator_paint metal1 [expr {$x1 - 0.115}] [expr {$y1 - 0.03}] [expr {$x1 + 0.115}] [expr {$y2 + 0.03}]
+    }
+}
+
+# metal1 over a gate contact left unused, which alone is under the
+# 0.083 um2 minimum area
+proc comparator_pad {x y1 y2} {
+    comparator_paint metal1 [expr {$x - 0.2}] $y1 [expr {$x + 0.2}] $y2
+}
+
+# kit device whose own origin lands on x, y
+proc comparator_place {device instance params x y} {
+    set cell [magic::gencell_makecell sky130::$device {*}$params]
+    lassign [cellname list property $cell FIXED_BBOX] llx lly
+    box values [expr {round($x * 200) + $llx}] [expr {round($y * 200) + $lly}] \
+        [expr {round($x * 200) + $llx}] [expr {round($y * 200) + $lly}]
+    getcell $cell
+    identify $instance
+    return [expr {([lindex [cellname list property $cell FIXED_BBOX] 2] - $llx) / 200.0}]
+}
+
+proc comparator_pin {name layer x1 y1 x2 y2 {port 0}} {
+    box values [expr {round($x1 * 200)}] [expr {round($y1 * 200)}] \
+        [expr {round($x2 * 200)}] [expr {round($y2 * 200)}]
+    label $name c $layer
+    if {$port > 0} {
+        port make $port
+    }
+}
+
+proc comparator_params {device w l nf} {
+    set params [sky130::sky130_fd_pr__${device}_defaults]
+    dict set params w  $w
+    dict set params l  $l
+    dict set params nf $nf
+    return $params
+}
+
+#------------------------------------------------------------------------------
+# Cell
+#------------------------------------------------------------------------------
+
+proc draw_comparator {} {
+    global comparator_axis_x comparator_pair_y comparator_load_y comparator_stage_y
+    global comparator_pair_row comparator_tail_row comparator_m5_x comparator_m5_w comparator_m8_x
+    global comparator_pair_track comparator_tail_track comparator_riser
+    global comparator_y_track comparator_b_gate_y comparator_vss_y
+
+    load comparator
+    select top cell
+    delete
+
+    array set pair_track $comparator_pair_track
+    array set tail_track $comparator_tail_track
+    array set riser $comparator_riser
+    set xa $comparator_axis_x
+    set yp $comparator_pair_y
+    set yl $comparator_load_y
+    set ys $comparator_stage_y
+
+    # w is a finger's width in the generator
+    set pair   [comparator_params pfet_01v8_lvt 4 0.35 2]
+    set unit   [comparator_params pfet_01v8_lvt 2 1 15]
+    set driver [comparator_params pfet_01v8_lvt 2 0.35 1]
+    set load   [comparator_params nfet_01v8 4 0.5 1]
+    set stage  [comparator_params nfet_01v8 $comparator_m5_w 0.15 1]
+    set output [comparator_params nfet_01v8 0.42 0.15 1]
+
+    #--------------------------------------------------------------------------
+    # Tail and second-stage load: 45 P units in one row
+    #--------------------------------------------------------------------------
+
+    # Strips alternate from VDD on the left at a 1.29 um pitch; gates take
+    # VBP on the bottom contacts.
+    foreach {name fingers left} $comparator_tail_row {
+        dict set unit nf $fingers
+        set width [expr {1.29 * $fingers + 1.14}]
+        comparator_place sky130_fd_pr__pfet_01v8_lvt $name $unit [expr {$left + $width / 2}] 0
+        for {set strip 0} {$strip <= $fingers} {incr strip} {
+            set sx [expr {$left + 0.57 + 1.29 * $strip}]
+            if {$strip % 2 == 0} {
+                comparator_via1 $sx $tail_track(VDD)
+            } else {
+                comparator_via1 $sx $tail_track(drain)
+            }
+        }
+    }
+    set row_end [expr {$left + $width}]
+    comparator_paint metal1 0.735 -1.475 [expr {$row_end - 0.735}] -1.155
+
+    # M7 closes the row; its top gate contact takes b, and M8 sits under it
+    set m7 [expr {$row_end + 0.89}]
+    set riser(OUT) [expr {$row_end + 2.13}]
+    comparator_place sky130_fd_pr__pfet_01v8_lvt M7 $driver $m7 0
+    set m7_source [expr {$m7 - 0.32}]
+    set m7_drain  [expr {$m7 + 0.32}]
+    comparator_via1 $m7_source $tail_track(VDD)
+    comparator_via1 $m7_drain $tail_track(drain)
+    comparator_via1 $m7 $comparator_b_gate_y
+    comparator_pad $m7 -1.475 -1.155
+
+    # row tracks
+    set b_strap [expr {$row_end + 0.13}]
+    comparator_track 0.37 [expr {$m7_source + 0.2}] $tail_track(VDD)
+    comparator_track 1.66 40.61 $tail_track(drain)
+    comparator_track 42.64 [expr {$b_strap + 0.2}] $tail_track(drain)
+    comparator_track [expr {$m7_drain - 0.2}] [expr {$riser(OUT) + 0.3}] $tail_track(drain)
+    comparator_paint metal2 [expr {$b_strap - 0.2}] $tail_track(drain) [expr {$b_strap + 0.2}] \
+        [expr {$comparator_b_gate_y + 0.2}]
+    comparator_track [expr {$b_strap - 0.2}] [expr {$m7 + 0.2}] $comparator_b_gate_y
+
+    # N-well ring to VDD along the bottom, strapped to the VDD track
+    comparator_ring 0.0 -1.83 [expr {$row_end + 1.78}] -1.83
+    foreach strap_x {20.49 40.98} {
+        comparator_via1 $strap_x -1.83
+        comparator_paint metal2 [expr {$strap_x - 0.2}] -1.83 [expr {$strap_x + 0.2}] $tail_track(VDD)
+    }
+
+    #--------------------------------------------------------------------------
+    # Input pair with dummies
+    #--------------------------------------------------------------------------
+
+    set last [expr {[llength $comparator_pair_row] - 1}]
+    for {set index 0} {$index <= $last} {incr index} {
+        set name [lindex $comparator_pair_row $index]
+        set x [expr {$xa + ($index - $last / 2.0) * 2.42}]
+        comparator_place sky130_fd_pr__pfet_01v8_lvt $name $pair $x $yp
+        set outer_left  [expr {$x - 0.64}]
+        set outer_right [expr {$x + 0.64}]
+
+        # gate bars on both ends of every unit keep the pair alike
+        comparator_paint metal1 [expr {$x - 0.475}] [expr {$yp + 2.16}] [expr {$x + 0.475}] [expr {$yp + 2.48}]
+        comparator_paint metal1 [expr {$x - 0.475}] [expr {$yp - 2.48}] [expr {$x + 0.475}] [expr {$yp - 2.16}]
+        switch -glob $name {
+            M1* {
+                comparator_via1 $outer_left  [expr {$yp + $pair_track(tail)}]
+                comparator_via1 $outer_right [expr {$yp + $pair_track(tail)}]
+                comparator_via1 $x [expr {$yp + $pair_track(x)}]
+                comparator_via1 $x [expr {$yp + $pair_track(INP)}]
+            }
+            M2* {
+                comparator_via1 $outer_left  [expr {$yp + $pair_track(tail)}]
+                comparator_via1 $outer_right [expr {$yp + $pair_track(tail)}]
+                comparator_via1 $x [expr {$yp + $pair_track(y)}]
+                comparator_via1 $x [expr {$yp + $pair_track(INN)}]
+            }
+            DUMMY* {
+                # strips and gates shorted and taken up to the ring
+                comparator_paint metal1 [expr {$x - 0.755}] [expr {$yp + 1.7}] [expr {$x + 0.755}] [expr {$yp + 2.48}]
+                comparator_paint metal1 [expr {$x - 0.2}] [expr {$yp + 2.48}] [expr {$x + 0.2}] [expr {$yp + 2.9}]
+            }
+        }
+    }
+    set m1_left  [expr {$xa - 1.5 * 2.42}]
+    set m1_right [expr {$xa + 1.5 * 2.42}]
+    set m2_left  [expr {$xa - 0.5 * 2.42}]
+    set m2_right [expr {$xa + 0.5 * 2.42}]
+    set row_left  [expr {$xa - 3 * 2.42}]
+    set row_right [expr {$xa + 3 * 2.42}]
+
+    # row tracks; y runs on to its riser
+    comparator_track [expr {$m1_left - 0.84}] [expr {$m1_right + 0.84}] [expr {$yp + $pair_track(tail)}]
+    comparator_track [expr {$m1_left - 0.2}] [expr {$m1_right + 0.2}] [expr {$yp + $pair_track(x)}]
+    comparator_track [expr {$m2_left - 0.2}] [expr {$riser(y) + 0.3}] [expr {$yp + $pair_track(y)}]
+    comparator_track [expr {$m1_left - 0.2}] [expr {$m1_right + 0.2}] [expr {$yp + $pair_track(INP)}]
+    comparator_track [expr {$m2_left - 0.2}] [expr {$m2_right + 0.2}] [expr {$yp + $pair_track(INN)}]
+
+    # N-well ring to VDD along the top, down to the tail row's VDD track
+    comparator_ring $row_left [expr {$yp + 2.83}] $row_right [expr {$yp + 2.83}]
+    comparator_via1 $riser(VDD) [expr {$yp + 2.83}]
+    comparator_riser $riser(VDD) $tail_track(VDD) [expr {$yp + 2.83}]
+
+    #--------------------------------------------------------------------------
+    # Loads M3 and M4 side by side
+    #--------------------------------------------------------------------------
+
+    set m3_x [expr {$xa - 0.965}]
+    set m4_x [expr {$xa + 0.965}]
+    comparator_place sky130_fd_pr__nfet_01v8 M3 $load $m3_x $yl
+    comparator_place sky130_fd_pr__nfet_01v8 M4 $load $m4_x $yl
+
+    # gate bar x over both, M3's inner strip is its drain
+    comparator_paint metal1 [expr {$m3_x - 0.23}] [expr {$yl + 2.16}] [expr {$m4_x + 0.23}] [expr {$yl + 2.48}]
+    comparator_paint metal1 [expr {$m3_x + 0.28}] [expr {$yl + 1.9}] [expr {$m3_x + 0.51}] [expr {$yl + 2.2}]
+    comparator_via1 $xa [expr {$yl + 2.32}]
+
+    # M4's inner strip is y
+    comparator_via1 [expr {$m4_x - 0.395}] $comparator_y_track
+
+    # sources to the ring sides
+    set ring_left  [expr {$m3_x - 0.965}]
+    set ring_right [expr {$m4_x + 0.965}]
+    comparator_paint metal1 [expr {$ring_left - 0.115}] [expr {$yl - 0.3}] [expr {$m3_x - 0.28}] [expr {$yl + 0.3}]
+    comparator_paint metal1 [expr {$m4_x + 0.28}] [expr {$yl - 0.3}] [expr {$ring_right + 0.115}] [expr {$yl + 0.3}]
+    comparator_ring $ring_left [expr {$yl - 2.785}] $ring_left [expr {$yl + 2.785}]
+    comparator_ring $ring_right [expr {$yl - 2.785}] $ring_right [expr {$yl + 2.785}]
+    comparator_ring $ring_left $comparator_vss_y $ring_right $comparator_vss_y 0.4
+
+    #--------------------------------------------------------------------------
+    # Second stage M5 and output pull-down M8
+    #--------------------------------------------------------------------------
+
+    # The generator's contacts and ring follow the finger width. M5 and M8
+    # sit beside the loads so that y and b stay short.
+    set m5 $comparator_m5_x
+    set m8 $comparator_m8_x
+    set m5_gate [expr {$comparator_m5_w / 2 + 0.16}]
+    set m5_ring [expr {$comparator_m5_w / 2 + 0.785}]
+    set b_y     [expr {$ys + 0.75}]
+    comparator_place sky130_fd_pr__nfet_01v8 M5 $stage $m5 $ys
+    comparator_pad $m5 [expr {$ys + $m5_gate}] [expr {$ys + $m5_gate + 0.32}]
+
+    # gate down over the ring to the y track, drain strip straight to b
+    comparator_paint metal1 [expr {$m5 - 0.16}] [expr {$comparator_y_track - 0.16}] [expr {$m5 + 0.16}] [expr {$ys - $m5_gate}]
+    comparator_via1 $m5 $comparator_y_track
+    comparator_via1 [expr {$m5 + 0.22}] $b_y
+    comparator_paint metal1 [expr {$m5 - 0.79 - 0.115}] [expr {$ys - 0.3}] [expr {$m5 - 0.105}] [expr {$ys + 0.3}]
+    comparator_ring [expr {$m5 - 0.79}] [expr {$ys - $m5_ring}] [expr {$m5 - 0.79}] [expr {$ys + $m5_ring}]
+
+    comparator_place sky130_fd_pr__nfet_01v8 M8 $output $m8 $ys
+    comparator_pad $m8 [expr {$ys - 0.69}] [expr {$ys - 0.37}]
+
+    # gate contact widened up to b, drain right to OUT
+    comparator_paint metal1 [expr {$m8 - 0.16}] [expr {$ys + 0.37}] [expr {$m8 + 0.16}] [expr {$b_y + 0.16}]
+    comparator_via1 $m8 $b_y
+    comparator_track [expr {$m5 + 0.02}] [expr {$m8 + 0.2}] $b_y
+    set out_x [expr {$m8 + 1.3}]
+    comparator_paint metal1 [expr {$m8 + 0.105}] [expr {$ys - 0.16}] [expr {$out_x + 0.16}] [expr {$ys + 0.16}]
+    comparator_via1 $out_x $ys
+    comparator_track [expr {$out_x - 0.2}] [expr {$riser(OUT) + 0.3}] $ys
+    comparator_paint metal1 [expr {$m8 - 0.79 - 0.115}] [expr {$ys - 0.16}] [expr {$m8 - 0.105}] [expr {$ys + 0.16}]
+    comparator_ring [expr {$m8 - 0.79}] [expr {$ys - 0.995}] [expr {$m8 - 0.79}] [expr {$ys + 0.995}]
+
+    # y track and VSS bus under the rings
+    comparator_track [expr {$m4_x - 0.595}] [expr {$m5 + 0.2}] $comparator_y_track
+    comparator_paint metal1 [expr {$ring_right - 0.115}] [expr {$comparator_vss_y - 0.115}] \
+        [expr {$m8 - 0.79 + 0.115}] [expr {$comparator_vss_y + 0.115}]
+    foreach side_x [list [expr {$m5 - 0.79}] [expr {$m8 - 0.79}]] {
+        comparator_paint metal1 [expr {$side_x - 0.115}] [expr {$comparator_vss_y - 0.115}] \
+            [expr {$side_x + 0.115}] [expr {$ys - 0.9}]
+    }
+
+    #--------------------------------------------------------------------------
+    # Risers
+    #--------------------------------------------------------------------------
+
+    comparator_riser $riser(tail)  $tail_track(drain) [expr {$yp + $pair_track(tail)}]
+    comparator_riser $riser(x)     [expr {$yl + 2.32}] [expr {$yp + $pair_track(x)}]
+    comparator_riser $riser(y)     $comparator_y_track [expr {$yp + $pair_track(y)}]
+    comparator_riser $riser(b)     $b_y $tail_track(drain)
+    comparator_riser $riser(OUT)   $ys $tail_track(drain)
+
+    #--------------------------------------------------------------------------
+    # Labels
+    #--------------------------------------------------------------------------
+
+    comparator_pin VDD metal2 5.0 [expr {$tail_track(VDD) - 0.2}] 6.0 [expr {$tail_track(VDD) + 0.2}] 1
+    comparator_pin VSS metal1 40.0 [expr {$comparator_vss_y - 0.115}] 41.0 [expr {$comparator_vss_y + 0.115}] 2
+    comparator_pin INP metal2 [expr {$xa - 0.5}] [expr {$yp + $pair_track(INP) - 0.2}] \
+        [expr {$xa + 0.5}] [expr {$yp + $pair_track(INP) + 0.2}] 3
+    comparator_pin INN metal2 [expr {$xa - 0.5}] [expr {$yp + $pair_track(INN) - 0.2}] \
+        [expr {$xa + 0.5}] [expr {$yp + $pair_track(INN) + 0.2}] 4
+    comparator_pin VBP metal1 5.0 -1.475 6.0 -1.155 5
+    comparator_pin OUT metal3 [expr {$riser(OUT) - 0.3}] -2.5 [expr {$riser(OUT) + 0.3}] -1.5 6
+    comparator_pin tail metal2 [expr {$xa - 0.5}] [expr {$yp + $pair_track(tail) - 0.2}] \
+        [expr {$xa + 0.5}] [expr {$yp + $pair_track(tail) + 0.2}]
+}
+
+#==============================================================================
 # Output
 #==============================================================================
 
-set layout_dir [file dirname [file normalize [info script]]]
 set out_dir    [pwd]
 set cells      {synapse membrane comparator}
 if {[info exists env(CELLS)] && $env(CELLS) ne ""} {
@@ -446,7 +802,8 @@ if {[info exists env(CELLS)] && $env(CELLS) ne ""} {
 
 foreach cell $cells {
     if {[info commands draw_$cell] eq ""} {
-        source $layout_dir/$cell.tcl
+        puts stderr "core.tcl: no cell $cell is drawn here"
+        exit 1
     }
     draw_$cell
     load $cell

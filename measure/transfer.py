@@ -13,6 +13,7 @@ from pathlib import Path
 from measure import spike_rate as sr
 
 CAL_RATE_HZ = 2e6             # 2 uA at 1 MHz/uA
+AGREE_PCT   = 0.5             # successive periods of a fixed current and code
 
 # run name      current   skip  periods
 RUNS = {
@@ -31,7 +32,7 @@ def rates(folder):
         path = Path(folder) / f"transfer_{name}.txt"
         table = sr.read_table(path)
         edges = sr.rising_edges(table["time"], sr.column(table, "v(spike)", path))
-        found[name] = sr.spike_rate(edges, after=0.0, skip=skip, periods=periods)
+        found[name] = sr.spike_rate(edges, after=0.0, skip=skip, periods=periods, agree_pct=AGREE_PCT)
     return found
 
 

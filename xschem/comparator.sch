@@ -32,11 +32,11 @@ C {devices/lab_pin.sym} 220 -570 0 0 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 220 -630 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 220 -600 0 0 {name=l4 lab=VDD}
-T {30 P units, 30 uA: pair gm over the y and b loads sets the ramp lag} 260 -620 0 0 0.25 0.25 {}
+T {30 P units, 30 uA: 38 uA at ff_hot inside the 40 uA budget} 260 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -450 0 0 {name=M1
 L=0.35
-W=4
-nf=2
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -51,11 +51,11 @@ C {devices/lab_pin.sym} 220 -420 0 0 {name=l5 lab=x}
 C {devices/lab_pin.sym} 180 -450 0 0 {name=l6 lab=INP}
 C {devices/lab_pin.sym} 220 -480 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 220 -450 0 0 {name=l8 lab=VDD}
-T {lvt takes 0.35 to 0.65 V in at ss_cold, body at VDD lifts the tail for V_SD at ff_hot} 260 -470 0 0 0.25 0.25 {}
+T {5.6 um2 a side for 6.5 mV of pair sigma at lvt's 10.9 mV um} 260 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -450 0 0 {name=M2
 L=0.35
-W=4
-nf=2
+W=16
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -70,10 +70,10 @@ C {devices/lab_pin.sym} 620 -420 0 0 {name=l9 lab=y}
 C {devices/lab_pin.sym} 580 -450 0 0 {name=l10 lab=INN}
 C {devices/lab_pin.sym} 620 -480 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 620 -450 0 0 {name=l12 lab=VDD}
-T {1.4 um2 of gate keeps the VMEM load small} 660 -470 0 0 0.25 0.25 {}
+T {short and wide for gm against the ramp lag; 18 fF on VMEM at tt} 660 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=M3
-L=0.15
-W=1
+L=0.5
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,10 +89,10 @@ C {devices/lab_pin.sym} 220 -330 0 0 {name=l13 lab=x}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l14 lab=x}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l16 lab=VSS}
-T {short narrow loads keep x and y fast} 260 -320 0 0 0.25 0.25 {}
+T {long loads: 2 um2 each adds 2 mV of sigma; x near 0.75 V keeps M1 saturated at 0.375 V in} 260 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=M4
-L=0.15
-W=1
+L=0.5
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 620 -300 0 0 {name=l20 lab=VSS}
 T {second stage and output} 100 -200 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M5
 L=0.15
-W=2
+W=2.6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -127,11 +127,11 @@ C {devices/lab_pin.sym} 1020 -330 0 0 {name=l21 lab=b}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l22 lab=y}
 C {devices/lab_pin.sym} 1020 -270 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l24 lab=VSS}
-T {twice M4 against 30 P units, so b trips with the pair balanced} 1060 -320 0 0 0.25 0.25 {}
+T {short, so y stays light and its mismatch divides by the first-stage gain; 2.6 um trips b within 2 mV of balance at tt} 1060 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -450 0 0 {name=M6
 L=1
-W=60
-nf=30
+W=30
+nf=15
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 1020 -420 0 0 {name=l25 lab=b}
 C {devices/lab_pin.sym} 980 -450 0 0 {name=l26 lab=VBP}
 C {devices/lab_pin.sym} 1020 -480 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 1020 -450 0 0 {name=l28 lab=VDD}
-T {30 P units, drawn only while INP is above INN} 1060 -470 0 0 0.25 0.25 {}
+T {15 P units, drawn only while INP is above INN} 1060 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -450 0 0 {name=M7
 L=0.35
 W=2

@@ -11,7 +11,8 @@ T {CAL inverter} 60 -380 0 0 0.3 0.3 {}
 T {Pass devices} 360 -380 0 0 0.3 0.3 {}
 T {Parking} 360 -180 0 0 0.3 0.3 {}
 T {Minimum size, it only drives four gates.} 160 -240 0 0 0.2 0.2 {}
-T {W/L 27 keeps the drop at 10 uA under 25 mV at every corner.
+T {MNPIX at W/L 53 keeps the drop at 10 uA under 40 mV at every corner
+and crossing (fs, 85 C, 1.98 V puts IN highest). MNCAL carries 2 uA only.
 Off, the gate sits at least 0.5 V below both ends, so the leakage is negligible.} 700 -320 0 0 0.2 0.2 {}
 T {Copy of the synapse bias device with its drain at VDD. The parked
 source sits 30 to 100 mV above IN at the same current up to 2 uA,
@@ -60,8 +61,8 @@ C {devices/lab_pin.sym} 120 -200 0 1 {name=l7 lab=VSS}
 C {devices/lab_pin.sym} 120 -170 0 1 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -300 0 0 {name=MNPIX
 L=0.15
-W=4
-nf=1
+W=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
