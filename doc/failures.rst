@@ -173,6 +173,49 @@ the fix that was kept. Figures name the bench and corner that gave them.
    The operating point failed and fell back to an 8-minute transient start.
    The oneshot bench ramps its supplies from 0 V.
 
+4.11 Comparator offset set by its loads
+   The landed comparator had an offset sigma of 47.9 mV (comparator_offset
+   bench, 30 seeds at tt) against 9 mV, not the 17 mV expected from its
+   1.4 um2 pair. The 1/0.15 nfet loads carried about 20 mV of threshold
+   sigma each, because the kit's mismatch grows steeply at L = 0.15. Loads
+   of 4/0.5 and a 16/0.35 pair in four fingers (5.6 um2) give 7.05 mV on
+   the schematic and 7.20 mV extracted. The load on VMEM rose from 6.8 to
+   22.1 fF at tt (32.9 fF at ff_hot).
+
+4.12 Comparator lag over 4 ns once grown and drawn
+   The long loads raise the first stage's gain and the capacitance at its
+   output, so the worst lag past the static trip grew from about 2.0 ns to
+   2.4 to 3.4 ns on the schematic and to 4.82, 5.59 and 3.95 ns extracted
+   at tt, ss_cold and ff_hot (comparator bench), against 4 ns. The change of
+   lost charge from 2 uA to 5 uA became 14.0 to 16.2 fC against the 12 fC
+   block budget (oneshot bench), while the flatness of Q stays within its
+   ±2 % system budget (transfer bench). Three attempts were recorded: the
+   sizing above, then two layout passes that shortened the first stage's
+   output and the second stage's input, which won back 0.7 ns together.
+   Without the drawn wiring of those two nodes the extracted lag at ss_cold
+   is 3.38 ns, so about 2 ns is wiring. Closing the row within 40 uA and
+   9 mV needs another topology, or a faster one-shot that wins the dead
+   time back. The rows stay listed with their best figures.
+
+4.13 Contact rows of shared guard rings
+   Magic's DRC gave licon.2 errors where the generated rings of the pair
+   and the tail rows touched, because their contact rows do not line up.
+   The two rows stand 0.5 um apart with their N-wells still merged.
+
+4.14 Metal1 minimum area on unused gate pads
+   The comparator's unused gate contact pads broke m1.6. The pads and gate
+   bars are widened at both ends of every pair unit.
+
+4.15 Metal1 at the ends of ring contact rows
+   m1.5 and mcon.2 errors came where the mcon rows along the rings ended or
+   met at corners. The rows stop 0.1 um short of the ends, 0.4 um at corners.
+
+4.16 Tail margin stuck at its starting value
+   The first comparator bench started the least tail margin at 10 mV and
+   lowered it with ``if margin < margin_least``. ngspice reads ``<`` as a
+   redirection there, so the figure read 10 mV at every corner. The test
+   uses ``lt`` and starts high.
+
 5. Whole neuron
 ===============
 
@@ -220,6 +263,47 @@ the fix that was kept. Figures name the bench and corner that gave them.
    membrane). Each level is now read over its last periods (four, or two at
    100 nA), and successive periods must agree within 0.2 % or the
    measurement fails. The 10 uA level is held 3.9 us.
+
+5.8 Runt resets in the transfer bench
+   With ``tran 1n`` ngspice took steps of up to 1 ns over the 1.1 ns reset,
+   so widths read 1.01 instead of 1.15 ns, and now and then a reset ended as
+   a 0.15 ns runt that left VMEM at up to 173 mV. Six of 84 crossing runs
+   held one period 5 to 40 % off, and an earlier crossing run put
+   trim_reach_low at 3.92 % at ff, 85 C, 1.62 V. Every tran line of the
+   bench takes a 0.25 ns largest step (11 min at tt, several times longer), and
+   the transfer measurement fails unless successive periods agree within
+   0.5 %.
+
+5.9 Crossing figures read from the signoff summary
+   The first crossing script took its tt reference from the one-line
+   summary of ``signoff sim``, which is cut short and gives some figures as
+   ranges, so it reported figures as missing and crashed on the
+   comparator. The tt deck now runs through the same path as the crossings
+   and serves as the reference. Measure lines with ``at=`` or ``from=`` are
+   read as figures too.
+
+5.10 Pixel switch drop at fs and 85 C
+   The 4/0.15 pixel switch dropped 51.3 and 61.1 mV at 10 uA at fs, 85 C,
+   1.62 and 1.98 V (input_select bench, make crossings), against 50 mV. Its
+   gate is at VDD and its drain at IN, one bias device V_GS below VDD, and
+   fs at 85 C puts IN highest. At 8/0.15 in two fingers the drop is 37.0 mV
+   at the worst crossing and the leakage 0.014 nA.
+
+5.11 Membrane reset at 85 C
+   The 12/0.15 reset switch leaves VMEM 2.19 to 10.18 mV above 0 at six of
+   the seven 85 C crossings (membrane bench, make crossings), against
+   ±2 mV, as it loses mobility and, at 1.62 V, gate drive. A 18/0.15 switch
+   in three fingers gives ±0.71 mV with 10.7 to 14.3 fF of extra load on
+   the schematic. The drawn membrane has not followed yet, so the crossing
+   stays listed.
+
+5.12 Reset pulse width at fs and 85 C
+   The pulse spans 0.974 to 1.972 ns over the crossings and falls below
+   1 ns at fs, 85 C (oneshot bench, make crossings). A 7 % larger delay
+   capacitor lengthened it by 5.6 % at fs hot and 6.0 % at sf cold, so no
+   size of that capacitor alone fits the 1 to 2 ns window. The starved
+   ramp's current or trip level has to track process. The crossing stays
+   listed.
 
 6. Drawn core
 =============

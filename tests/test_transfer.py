@@ -39,3 +39,21 @@ def test_command_line_prints_every_figure(capsys):
     out = capsys.readouterr().out
     for name in ("error_1u_mid_pct", "reach_below_pct", "reach_above_pct", "q_flat_100n_pct"):
         assert f"{name} = " in out
+
+
+def test_runt_reset_period_fails(tmp_path):
+    for path in CASES.glob("*.txt"):
+        shutil.copy(path, tmp_path)
+
+    # the third spike of code 63 comes 20 % of a period early, as after a runt reset
+    path = tmp_path / "transfer_c63_2u.txt"
+    lines = path.read_text().splitlines()
+    rows = [[float(word) for word in line.split()] for line in lines[1:]]
+    rises = [index for index in range(1, len(rows)) if rows[index][1] > 0.9 and rows[index - 1][1] < 0.9]
+    period = rows[rises[3]][0] - rows[rises[2]][0]
+    for row in rows[rises[2] - 1:rises[3] - 1]:
+        row[0] -= 0.2 * period
+    path.write_text("\n".join([lines[0]] + ["  ".join(f"{value:.8e}" for value in row) for row in rows]) + "\n")
+
+    with pytest.raises(MeasurementError, match="differ"):
+        transfer.rates(tmp_path)
