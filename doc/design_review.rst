@@ -146,3 +146,99 @@ was run to show it and how it stands.
        and two successive periods must agree within 0.2 % or the
        measurement fails.
      - spike-rate and conversion measurement tests; row conversion_100n
+
+The third round (L1 to L5) read the plan for the layout, the mismatch rows,
+the model and the logic, after the whole neuron met every transistor row on
+the schematic. Its figures were estimates by hand; the runs that now cover
+each finding are named beside it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - L1
+     - The synapse bench read the bias device's margin through a device
+       probe, which an extracted, flat and renumbered synapse does not
+       have, so every corner's run would be void.
+     - high
+     - Benches that run on a drawn cell probe nets only. The margin is
+       V(X) - V(IN) less V_DSAT of a replica nfet in the bench, of the
+       same size and biased at the same V_GS, V_SB and 100 nA.
+     - synapse bench on the extracted synapse at tt, ss_cold and ff_hot
+       (``signoff run signoff/synapse.toml``, PASS, worst error 0.73 % at
+       ff_hot)
+   * - L2
+     - The model's C_m from a membrane bench alone leaves out the mirror
+       drains, the VMEM route and the extracted wiring, about 2 to 2.5 %
+       of 2 pF, so the model reads fast by that much.
+     - high
+     - C_m is taken from the whole VMEM node with the synapse, the drawn
+       membrane, the comparator and the top level's wire at 2 uA.
+     - open: the model and its command bench are not built yet
+   * - L3
+     - The end-of-range FAIL cannot be decided at code 0 and flags every
+       code 63, and the calibration budget counted 24 periods where the
+       FSM makes 27.
+     - high
+     - Code 63 fails only with a count below 199; a search that ends at
+       code 0 makes one more trial there and fails above 202. The budget
+       is 18 us at ss_cold.
+     - open: the logic change and its self-checking bench are not built
+       yet; row startup_time holds the present FSM
+   * - L4
+     - The landed comparator pair (4/0.35, 1.4 um2) gives an offset sigma
+       near 17 mV, while a negative offset eats the reach of code 63 at
+       ff_hot (10.2 %).
+     - medium
+     - Sigma of the offset at most 9 mV, from the reach left at the worst
+       corner. The run showed 47.9 mV, set mostly by the 1/0.15 loads, so
+       the loads grew to 4/0.5 and the pair to 16/0.35 (5.6 um2). The load
+       on VMEM is 22.1 fF at tt and 32.9 fF at ff_hot.
+     - row comparator_offset, 30 seeds at tt on the extracted comparator
+       (7.20 mV); rows trim_reach_low and trim_reach_high at every corner.
+       The larger comparator lags past 4 ns extracted, listed in
+       signoff/pending
+   * - L5
+     - A 3 sigma limit of 2 % on the mirror gain at 100 nA against 2 uA
+       cannot be met and would not protect conversion_100n.
+     - medium
+     - 3 sigma of the ratio at most 1.4 %, judged as a sigma of
+       0.4666 % over 30 seeds, because the sample mean is the systematic
+       flatness that the corner rows already hold. Three sizings were run
+       (design failures, section on the synapse): none meets it with the
+       10 us start-up, so the row stays listed with 0.762 % extracted.
+     - rows synapse_flatness_100n (listed) and synapse_flatness_5u
+       (0.224 %, met), 30 seeds at tt; synapse_startup
+
+Three repairs followed the first landing. Each is given below with the run
+that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Repair
+     - Change
+     - Run that covers it
+   * - The comparator bench was run by no row, though finding R2 named it
+       as its cover.
+     - Rows comparator_lag, comparator_tail_margin and comparator_supply
+       in the neuron's configuration, and comparator_lag as the drawn
+       comparator's own row.
+     - comparator bench at tt, ss_cold and ff_hot in ``signoff run
+       signoff/alkif.toml`` and ``signoff run signoff/comparator.toml``
+   * - The synapse bench read the bias device's margin through a device
+       probe (finding L1).
+     - V(X) - V(IN) less V_DSAT of a replica nfet in the bench.
+     - synapse bench on the extracted synapse, both configurations
+   * - The conversion bench held 10 uA for 0.9 us, so conversion_10u read
+       periods still settling from the step.
+     - 10 uA is held 3.9 us, and every level is read over its last
+       periods, which must agree within 0.2 %.
+     - conversion bench at every corner on the extracted core; the
+       conversion measurement tests

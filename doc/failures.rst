@@ -290,20 +290,20 @@ the fix that was kept. Figures name the bench and corner that gave them.
    at the worst crossing and the leakage 0.014 nA.
 
 5.11 Membrane reset at 85 C
-   The 12/0.15 reset switch leaves VMEM 2.19 to 10.18 mV above 0 at six of
+   The 12/0.15 reset switch left VMEM 2.19 to 10.18 mV above 0 at six of
    the seven 85 C crossings (membrane bench, make crossings), against
-   ±2 mV, as it loses mobility and, at 1.62 V, gate drive. A 18/0.15 switch
-   in three fingers gives ±0.71 mV with 10.7 to 14.3 fF of extra load on
-   the schematic. The drawn membrane has not followed yet, so the crossing
-   stays listed.
+   ±2 mV, as it loses mobility and, at 1.62 V, gate drive. The switch is
+   18/0.15 in two 9 um fingers that still share one drain. The residual is
+   within ±0.87 mV at every crossing, with 9.5 to 12.7 fF of extra load on
+   the schematic, and the drawn membrane follows.
 
 5.12 Reset pulse width at fs and 85 C
    The pulse spans 0.974 to 1.972 ns over the crossings and falls below
-   1 ns at fs, 85 C (oneshot bench, make crossings). A 7 % larger delay
-   capacitor lengthened it by 5.6 % at fs hot and 6.0 % at sf cold, so no
-   size of that capacitor alone fits the 1 to 2 ns window. The starved
-   ramp's current or trip level has to track process. The crossing stays
-   listed.
+   1 ns at fs, 85 C (oneshot bench, make crossings), and 0.978 to 1.970 ns
+   with the 18 um reset switch. A 7 % larger delay capacitor lengthened it
+   by 5.6 % at fs hot and 6.0 % at sf cold, so no size of that capacitor
+   alone fits the 1 to 2 ns window. The starved ramp's current or trip
+   level has to track process. The crossing stays listed.
 
 6. Drawn core
 =============
@@ -330,7 +330,8 @@ the fix that was kept. Figures name the bench and corner that gave them.
 6.5 Membrane load counted twice by extraction
    The drawn membrane extracted 106.7 to 107.8 fF of load beyond the MIM
    against 20 fF (membrane bench, three corners), while its schematic with
-   the switch's junctions gives 7.4 fF at tt. The extraction counts the
+   the switch's junctions gives 7.4 fF at tt (111.1 to 112.8 fF against
+   11.1 fF with the later 18 um switch). The extraction counts the
    metal4 that contacts the MIM top plate as metal4 over metal3 (84 aF/um2),
    where the top plate lies between them and shields it, so about 82 fF is
    the MIM counted a second time. The figure falls as less of the top plate

@@ -380,7 +380,7 @@ proc draw_membrane {} {
     # Reset switch at the VMEM corner. The generator's w is per finger and
     # its two gate contacts sit at opposite ends.
     set params [sky130::sky130_fd_pr__nfet_01v8_defaults]
-    dict set params w     6
+    dict set params w     9
     dict set params l     0.15
     dict set params nf    2
     dict set params viagl 100
@@ -389,6 +389,7 @@ proc draw_membrane {} {
     dict set params gbc   0
     set nx -22.0
     set ny 12.0
+    set half 4.5    ;# half a finger; the wiring keys on the finger ends
     membrane_place sky130_fd_pr__nfet_01v8 xm1 $params $nx $ny
 
     # sources to the guard ring metal
@@ -397,27 +398,27 @@ proc draw_membrane {} {
 
     # drain out of the top, clear of the source strip and gate pad; the jog
     # overlaps the strip's end to leave no neck
-    membrane_rect metal1 [expr {$nx - 0.225}] [expr {$ny + 2.6}] [expr {$nx - 0.045}] [expr {$ny + 3.9}]
-    membrane_rect metal1 [expr {$nx - 0.645}] [expr {$ny + 3.9}] [expr {$nx - 0.045}] [expr {$ny + 4.5}]
-    membrane_stack [expr {$nx - 0.545}] [expr {$ny + 4.0}]
+    membrane_rect metal1 [expr {$nx - 0.225}] [expr {$ny + $half - 0.4}] [expr {$nx - 0.045}] [expr {$ny + $half + 0.9}]
+    membrane_rect metal1 [expr {$nx - 0.645}] [expr {$ny + $half + 0.9}] [expr {$nx - 0.045}] [expr {$ny + $half + 1.5}]
+    membrane_stack [expr {$nx - 0.545}] [expr {$ny + $half + 1.0}]
 
     # VMEM on metal4 from the drain to the top plates
     set vmem_top 19.5
-    membrane_rect metal4 [expr {$nx - 0.645}] [expr {$ny + 3.9}] [expr {$nx - 0.045}] $vmem_top
+    membrane_rect metal4 [expr {$nx - 0.645}] [expr {$ny + $half + 0.9}] [expr {$nx - 0.045}] $vmem_top
     membrane_rect metal4 [expr {$nx - 0.645}] 18.5 8.87 $vmem_top
     membrane_rect metal4 -10.33 17.0 -9.81 18.5
     membrane_rect metal4 8.35 17.0 8.87 18.5
 
     # gate pads out of both ends, joined on metal2 around the right side
-    membrane_rect metal1 [expr {$nx + 0.095}] [expr {$ny + 3.16}] [expr {$nx + 0.385}] [expr {$ny + 5.3}]
-    membrane_rect metal1 [expr {$nx + 0.095}] [expr {$ny + 4.9}] [expr {$nx + 0.6}] [expr {$ny + 5.3}]
-    membrane_rect via1   [expr {$nx + 0.15}]  [expr {$ny + 4.9}] [expr {$nx + 0.55}] [expr {$ny + 5.3}]
-    membrane_rect metal1 [expr {$nx - 0.385}] [expr {$ny - 5.3}] [expr {$nx - 0.095}] [expr {$ny - 3.16}]
-    membrane_rect metal1 [expr {$nx - 0.385}] [expr {$ny - 5.3}] [expr {$nx + 0.1}] [expr {$ny - 4.9}]
-    membrane_rect via1   [expr {$nx - 0.35}]  [expr {$ny - 5.3}] [expr {$nx + 0.05}] [expr {$ny - 4.9}]
-    membrane_rect metal2 [expr {$nx - 0.35}]  [expr {$ny - 5.3}] [expr {$nx + 2.0}] [expr {$ny - 4.9}]
-    membrane_rect metal2 [expr {$nx + 1.6}]   [expr {$ny - 5.3}] [expr {$nx + 2.0}] [expr {$ny + 5.3}]
-    membrane_rect metal2 [expr {$nx + 0.15}]  [expr {$ny + 4.9}] [expr {$nx + 2.0}] [expr {$ny + 5.3}]
+    membrane_rect metal1 [expr {$nx + 0.095}] [expr {$ny + $half + 0.16}] [expr {$nx + 0.385}] [expr {$ny + $half + 2.3}]
+    membrane_rect metal1 [expr {$nx + 0.095}] [expr {$ny + $half + 1.9}] [expr {$nx + 0.6}] [expr {$ny + $half + 2.3}]
+    membrane_rect via1   [expr {$nx + 0.15}]  [expr {$ny + $half + 1.9}] [expr {$nx + 0.55}] [expr {$ny + $half + 2.3}]
+    membrane_rect metal1 [expr {$nx - 0.385}] [expr {$ny - $half - 2.3}] [expr {$nx - 0.095}] [expr {$ny - $half - 0.16}]
+    membrane_rect metal1 [expr {$nx - 0.385}] [expr {$ny - $half - 2.3}] [expr {$nx + 0.1}] [expr {$ny - $half - 1.9}]
+    membrane_rect via1   [expr {$nx - 0.35}]  [expr {$ny - $half - 2.3}] [expr {$nx + 0.05}] [expr {$ny - $half - 1.9}]
+    membrane_rect metal2 [expr {$nx - 0.35}]  [expr {$ny - $half - 2.3}] [expr {$nx + 2.0}] [expr {$ny - $half - 1.9}]
+    membrane_rect metal2 [expr {$nx + 1.6}]   [expr {$ny - $half - 2.3}] [expr {$nx + 2.0}] [expr {$ny + $half + 2.3}]
+    membrane_rect metal2 [expr {$nx + 0.15}]  [expr {$ny + $half + 1.9}] [expr {$nx + 2.0}] [expr {$ny + $half + 2.3}]
 
     # guard ring to the bottom plates on metal4
     membrane_rect metal1 [expr {$nx - 1.8}] [expr {$ny - 0.3}] [expr {$nx - 0.935}] [expr {$ny + 0.3}]

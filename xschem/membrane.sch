@@ -8,7 +8,7 @@ T {-----------------------------------------------------------------------------
 membrane.sch   2 pF membrane capacitor and reset switch
 ------------------------------------------------------------------------------} -420 -1400 0 0 0.3 0.3 {}
 T {4 x 500 fF: 15.62 um square at 2.0 fF/um2 plus edge, top plate on VMEM} 100 -420 0 0 0.3 0.3 {}
-T {12 um: 63 ohm, 0.13 ns on 2 pF, so 1 ns of RST leaves under 2 mV at 10 uA} 700 -420 0 0 0.3 0.3 {}
+T {18 um: 1 ns of RST leaves under 2 mV at 10 uA at 85 C and 1.62 V too} 700 -420 0 0 0.3 0.3 {}
 T {two fingers share one drain, so VMEM sees half the junction, and 0.03 nA off at ff_hot} 700 -390 0 0 0.3 0.3 {}
 C {devices/iopin.sym} 40 -600 0 0 {name=p1 lab=VMEM}
 C {devices/iopin.sym} 40 -570 0 0 {name=p2 lab=RST}
@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 580 -330 0 0 {name=l7 lab=VMEM}
 C {devices/lab_pin.sym} 580 -270 0 0 {name=l8 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -300 0 0 {name=M1
 L=0.15
-W=12
+W=18
 nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
