@@ -4,8 +4,7 @@
 *------------------------------------------------------------------------------
 * Calibration runs as in the startup bench. The pixel then steps at fixed
 * times after the 20 us start-up limit. The post script finds the steps from
-* the pixel current and measures each level from its second spike (fourth
-* at 100 nA, where two successive periods must also agree within 0.2 %).
+* the pixel current and reads each level over its last periods.
 
 .include ../spice/alkif_neuron.spice
 .include fixture.spice
@@ -23,7 +22,9 @@ ibias  ibias 0 1u
 
 * pixel sink, sensed for the post script
 vpix   iin pixs 0
-ipix   pixs 0 pwl(0 1u  21u 1u  21.1u 5u  23u 5u  23.1u 1u  30u 1u  30.1u 10u  34u 10u  34.1u 0.1u)
+* The first level runs 7 us past the start-up limit, so a calibration that
+* ends at 20 us still leaves it six spikes.
+ipix   pixs 0 pwl(0 1u  27u 1u  27.1u 5u  29u 5u  29.1u 1u  36u 1u  36.1u 10u  40u 10u  40.1u 0.1u)
 
 * reset from the bench through 50 ohm
 vrst   rst_src 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
@@ -36,7 +37,7 @@ crst   rst_a 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(spike) v(rst_a) v(done_a) v(fail_a) i(vpix)
-tran 1n 104u 0 2n
+tran 1n 110u 0 2n
 wrdata conversion.txt v(spike) v(rst_a) v(done_a) v(fail_a) i(vpix)
 .endc
 .end

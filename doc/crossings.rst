@@ -109,26 +109,27 @@ The input select bench is held to input_select_leakage (at most 0.1 nA)
 and input_select_drop (at most 50 mV at 10 uA). Its results are given in
 the following table.
 
-==============  =============  ===========  =================
+==============  =============  ===========  ====
 crossing        leak_worst_na  drop_10u_mv  rows
-==============  =============  ===========  =================
-tt              0.00463        12.74        met
-ss_cold         0.003512       6.785        met
-ss_cold_rc_low  0.003512       6.785        met
-ss_hot_low      0.01126        12.93        met
-ff_hot_low      0.0116         19.5         met
-ff_hot_rc_high  0.01295        24.56        met
-sf_cold_low     0.003589       4.099        met
-sf_cold_high    0.005002       4.587        met
-sf_hot_low      0.01151        6.939        met
-sf_hot_high     0.01285        7.951        met
-fs_cold_low     0.003564       31.49        met
-fs_cold_high    0.004894       43.09        met
-fs_hot_low      0.01131        51.28        input_select_drop
-fs_hot_high     0.01263        61.11        input_select_drop
-==============  =============  ===========  =================
+==============  =============  ===========  ====
+tt              0.004668       6.563        met
+ss_cold         0.00354        3.394        met
+ss_cold_rc_low  0.00354        3.394        met
+ss_hot_low      0.01238        6.558        met
+ff_hot_low      0.01272        10.49        met
+ff_hot_rc_high  0.01406        13.55        met
+sf_cold_low     0.003595       2.071        met
+sf_cold_high    0.005013       2.323        met
+sf_hot_low      0.01262        3.531        met
+sf_hot_high     0.01396        4.064        met
+fs_cold_low     0.0036         17.28        met
+fs_cold_high    0.00493        24.95        met
+fs_hot_low      0.01243        29.96        met
+fs_hot_high     0.01376        37.01        met
+==============  =============  ===========  ====
 
-The pixel switch misses its drop at fs and 85 C (section 4).
+The pixel switch is 8/0.15 in two fingers. At 4/0.15 it dropped 51.3 and
+61.1 mV at fs, 85 C (section 4), and now drops 37.0 mV at worst.
 
 3.3 One-shot
 ------------
@@ -139,30 +140,29 @@ oneshot_recovers. Its results are given in the following table.
 ==============  ============  =========  ========  =================  ===========
 crossing        rst_width_ns  recovered  td_2u_ns  oneshot_supply_ua  rows
 ==============  ============  =========  ========  =================  ===========
-tt              1.298         1          4.188     1.492              met
-ss_cold         1.677         1          4.793     0.8949             met
-ss_cold_rc_low  1.691         1          4.689     1.12               met
-ss_hot_low      1.277         1          4.536     1.135              met
-ff_hot_low      1.152         1          3.42      2.182              met
-ff_hot_rc_high  1.22          1          3.809     4.008              met
-sf_cold_low     1.972         1          4.739     0.9659             met
-sf_cold_high    1.804         1          4.491     1.646              met
-sf_hot_low      1.486         1          4.458     1.385              met
-sf_hot_high     1.526         1          4.545     2.422              met
-fs_cold_low     1.285         1          4.014     1.052              met
-fs_cold_high    1.116         1          3.853     1.693              met
-fs_hot_low      0.999         1          3.883     1.615              reset_width
-fs_hot_high     0.974         1          3.914     2.825              reset_width
+tt              1.305         1          4.198     1.548              met
+ss_cold         1.695         1          4.807     0.9685             met
+ss_cold_rc_low  1.687         1          4.701     1.163              met
+ss_hot_low      1.285         1          4.549     1.194              met
+ff_hot_low      1.158         1          3.431     2.289              met
+ff_hot_rc_high  1.211         1          3.796     4.017              met
+sf_cold_low     1.97          1          4.744     1.064              met
+sf_cold_high    1.79          1          4.481     1.657              met
+sf_hot_low      1.49          1          4.47      1.27               met
+sf_hot_high     1.533         1          4.556     2.506              met
+fs_cold_low     1.287         1          4.02      1.053              met
+fs_cold_high    1.106         1          3.848     1.72               met
+fs_hot_low      1.01          1          3.897     1.645              met
+fs_hot_high     0.978         1          3.916     2.911              reset_width
 ==============  ============  =========  ========  =================  ===========
 
-The reset pulse spans 0.974 ns (fs_hot_high) to 1.972 ns (sf_cold_low),
-a ratio of 2.02 against the 2.0 of the row's window (section 4). In an
-earlier run, on the comparator as netlisted at 17:34 UTC (M5 at 1.8/0.15),
-the trip offset was +4.8 to +12.6 mV at ss_hot_low and the fs crossings.
-With VTH at 0 V COMP then fell after each reset, the re-fire section saw
-one or two pulses in its window, its sixth-edge measure failed and those
-runs failed. The re-fire test holds only while the comparator's offset is
-negative.
+The reset pulse spans 0.978 ns (fs_hot_high) to 1.970 ns (sf_cold_low),
+a ratio of 2.01 against the 2.0 of the row's window (section 4). In an
+earlier run, on a comparator with a positive trip offset (+4.8 to
++12.6 mV at ss_hot_low and the fs crossings), COMP fell after each reset
+with VTH at 0 V, the re-fire section saw one or two pulses in its window,
+its sixth-edge measure failed and those runs failed. The re-fire test
+holds only while the comparator's offset is negative.
 
 3.4 Trim DAC
 ------------
@@ -224,27 +224,28 @@ The membrane bench is held to membrane_reset (±2 mV) and membrane_load (at
 most 20 fF), both rows of the membrane's own configuration. Its results
 are given in the following table.
 
-==============  =================  =============  ============  ==============
+==============  =================  =============  ============  ====
 crossing        reset_residual_mv  extra_load_ff  rst_width_ns  rows
-==============  =================  =============  ============  ==============
-tt              0.9706             7.425          1.066         met
-ss_cold         1.829              7.882          1.129         met
-ss_cold_rc_low  0.3826             7.882          1.129         met
-ss_hot_low      10.18              8.067          1.095         membrane_reset
-ff_hot_low      2.531              6.868          1.077         membrane_reset
-ff_hot_rc_high  3.261              6.868          1.061         membrane_reset
-sf_cold_low     0.13               6.331          1.137         met
-sf_cold_high    -0.223             6.331          1.081         met
-sf_hot_low      3.358              6.461          1.096         membrane_reset
-sf_hot_high     1.161              6.461          1.065         met
-fs_cold_low     0.5875             8.278          1.068         met
-fs_cold_high    -0.1117            8.278          1.048         met
-fs_hot_low      6.662              8.472          1.058         membrane_reset
-fs_hot_high     2.192              8.472          1.042         membrane_reset
-==============  =================  =============  ============  ==============
+==============  =================  =============  ============  ====
+tt              -0.6168            11.13          1.07          met
+ss_cold         -0.3706            11.81          1.133         met
+ss_cold_rc_low  -0.6325            11.81          1.133         met
+ss_hot_low      0.6741             12.09          1.101         met
+ff_hot_low      -0.5058            10.29          1.081         met
+ff_hot_rc_high  -0.4335            10.29          1.064         met
+sf_cold_low     -0.5419            9.488          1.141         met
+sf_cold_high    -0.8206            9.488          1.083         met
+sf_hot_low      -0.2895            9.676          1.101         met
+sf_hot_high     -0.6827            9.677          1.069         met
+fs_cold_low     -0.5696            12.4           1.072         met
+fs_cold_high    -0.8613            12.4           1.051         met
+fs_hot_low      -0.01463           12.69          1.062         met
+fs_hot_high     -0.6282            12.69          1.046         met
+==============  =================  =============  ============  ====
 
-The reset depth is missed at 85 C on every process but sf at 1.98 V, with
-10.2 mV at ss_hot_low (section 4).
+The reset switch is 18/0.15 in two fingers. At 12/0.15 the reset depth
+was missed at 85 C on every process but sf at 1.98 V, with 10.2 mV at
+ss_hot_low (section 4). Now it is within ±0.87 mV at every crossing.
 
 3.7 Neuron
 ----------
