@@ -60,12 +60,17 @@ or the post script exits with an error, when the log holds an error or a
 failed measure, when a figure printed at tt is missing, or when a row is
 missed. The target then exits non-zero.
 
-Every figure below is a schematic figure, the drawn synapse and membrane
-included. The tables were written by scripts/crossings.py into
-build/crossings/BENCH/table.rst and are copied here unchanged. They come
-from one run of ``make crossings CROSS_JOBS=2`` on 2026-12-25, started at
-18:14 UTC, with the comparator as netlisted at 17:58 UTC (M5 at 2.6/0.15).
-The column rows gives ``met`` or the rows missed.
+Every figure below is a schematic figure, the drawn synapse, membrane and
+comparator included. The tables were written by scripts/crossings.py into
+build/crossings/BENCH/table.rst and are copied here unchanged. The
+synapse, trim DAC and bias tables come from one run of ``make crossings
+CROSS_JOBS=2`` on 2026-12-25 at 18:14 UTC. The other tables come from
+runs of the committed design later that day, with the comparator's
+16/0.35 pair and 4/0.5 loads, the 8 um pixel switch and the 18 um reset
+switch: input select at 19:01 UTC, transfer and comparator at 18:57 UTC
+(``make crossings CROSS_BENCHES="transfer
+signoff/comparator.toml:comparator" CROSS_JOBS=3``), one-shot and membrane
+at 19:07 UTC. The column rows gives ``met`` or the rows missed.
 
 3. Results
 ==========
@@ -257,40 +262,34 @@ applies at tt alone. Its results are given in the following table.
 ==============  ===============  ===============  ================  ===============  =============  =============  ====
 crossing        reach_below_pct  reach_above_pct  error_1u_mid_pct  q_flat_100n_pct  q_flat_1u_pct  q_flat_5u_pct  rows
 ==============  ===============  ===============  ================  ===============  =============  =============  ====
-tt              22.38            27.85            -3.61             -0.6667          -0.3521        0.8721         met
-ss_cold         31.09            13               -14.33            -0.643           -0.402         1.223          met
-ss_cold_rc_low  12.52            43.14            8.773             -0.8373          -0.4984        1.462          met
-ss_hot_low      30.75            13.6             -14.18            -0.6954          -0.2458        0.8752         met
-ff_hot_low      12.09            55.02            10.41             8.415            9.383          10.91          met
-ff_hot_rc_high  30.58            20.19            -13.09            -1.329           -0.4721        0.4551         met
-sf_cold_low     22.23            27.91            -3.186            -0.8495          -0.4696        1.149          met
-sf_cold_high    21.98            28.23            -2.93             -0.6719          -0.4439        1.302          met
-sf_hot_low      22.21            28.25            -10.59            -0.5929          7.904          11.37          met
-sf_hot_high     22               28.57            -3.024            -0.4081          -0.2511        1.253          met
-fs_cold_low     22.99            25.77            -4.379            -0.8151          -0.3713        0.9047         met
-fs_cold_high    22.72            26.92            -4.137            -0.6687          -0.2851        0.8996         met
-fs_hot_low      21.72            35.48            -2.076            2.683            4.796          6.408          met
-fs_hot_high     22.18            36.71            -2.358            -2.062           -0.2659        1.229          met
+tt              22.49            27.67            -3.682            -0.721           -0.339         0.996          met
+ss_cold         31.09            12.99            -14.34            -0.6614          -0.4115        1.223          met
+ss_cold_rc_low  12.52            43.12            8.76              -0.8427          -0.4878        1.475          met
+ss_hot_low      30.75            13.59            -14.07            -0.7048          -0.3596        1.098          met
+ff_hot_low      12.1             55               10.37             -1.336           -0.4135        1.123          met
+ff_hot_rc_high  30.65            20.01            -13.18            -1.257           -0.3364        0.8538         met
+sf_cold_low     22.26            27.84            -3.186            -0.8933          -0.5134        1.353          met
+sf_cold_high    21.98            28.24            -2.923            -0.6727          -0.4443        1.308          met
+sf_hot_low      22.28            28.17            -3.229            -0.7297          -0.4443        1.315          met
+sf_hot_high     22.1             28.35            -3.099            -0.6069          -0.3737        1.28           met
+fs_cold_low     22.99            25.78            -4.375            -0.8489          -0.4098        1.034          met
+fs_cold_high    22.79            26.71            -4.164            -0.7954          -0.3807        0.8962         met
+fs_hot_low      21.7             35.36            -1.981            -2.449           -0.5447        1.013          met
+fs_hot_high     22.31            36.56            -2.439            -2.376           -0.4952        1.11           met
 ==============  ===============  ===============  ================  ===============  =============  =============  ====
 
-Both reach rows are met at every crossing. Six of the 84 transient runs
-hold one period that differs from the others by 5 to 40 %: c32_2u at
-ff_hot_low, fs_cold_high and fs_hot_low, c32_5u at ff_hot_rc_high, c32_1u
-and c32_5u at sf_hot_low. The bench's ``tran 1n`` leaves ngspice a 1 ns
-largest step, which resolves the 1.1 ns reset only coarsely: widths read
-1.01 instead of 1.15 ns, and now and then the reset ends as a runt of
-0.15 ns that leaves VMEM at 173 mV (c32_5u, ff_hot_low). The same runs with
-a 0.25 ns largest step gave regular periods (573.8 to 574.0 ns for code 63
-at ff_hot_low, where the 1 ns step had given one of 362.7 ns), at 2.3 times
-the run time. The flatness figures at ff_hot_low, sf_hot_low and
-fs_hot_low, and error_1u_mid_pct at sf_hot_low, are therefore not figures
-of the circuit. In an earlier run of this
-target, on the comparator before its last change, the same fault put
-trim_reach_low at 3.92 % at ff_hot_low and q_flat_1u_pct at -3.65 % at tt.
+Both reach rows are met at every crossing. The bench takes a 0.25 ns
+largest step, and the transfer measurement fails unless the periods it
+averages agree within 0.5 %, so every figure above comes from regular
+periods. With the 1 ns step of an earlier run, six of the 84 runs held one
+period 5 to 40 % off, because ngspice stepped over part of the 1.1 ns
+reset and left runt resets with VMEM at up to 173 mV.
 
-At fs_hot_high, whose runs are regular, the charge per spike at 100 nA is
-2.06 % below its value at 2 uA, just outside the ±2 % system budget of the
-design review (finding R3). It follows the synapse gain of section 3.1.
+At fs and 85 C the charge per spike at 100 nA is 2.45 % (1.62 V) and
+2.38 % (1.98 V) below its value at 2 uA, outside the ±2 % system budget
+of the design review (finding R3). It follows the synapse gain of section
+3.1, which at fs_hot_high is 1.75 % above its 2 uA value at 100 nA, and
+stays listed in signoff/pending.
 
 3.8 Comparator
 --------------
@@ -317,18 +316,17 @@ fs_hot_low      2.64    2.115             2.64                -7.329          52
 fs_hot_high     2.84    2.124             2.84                -8.555          840.4                48.62      met
 ==============  ======  ================  ==================  ==============  ===================  =========  ====
 
-comparator_lag is met at every crossing, with 3.66 ns at ss_hot_low. The
-bench's own tail_margin_mv reads 10 at every corner and is not shown: it
-starts at 10 and is lowered by ``if margin < margin_least``, where ngspice
-reads ``<`` as a redirection. The supply current reaches 49.0 uA at
-fs_hot_low, above the comparator's 40 uA share of the power budget.
+comparator_lag is met at every crossing on the schematic, with 3.66 ns at
+ss_hot_low. The drawn comparator lags more (4.82 ns at tt, extracted),
+which signoff/pending lists. The supply current reaches 49.0 uA at
+fs_hot_low, above the comparator's 40 uA share of the power budget, and
+stays listed too.
 
-4. Misses and proposed mends
-============================
+4. Misses and mends
+===================
 
-Each miss was traced on copies of the crossing's netlist under a scratch
-folder, with the bench unchanged. The schematics themselves were not
-changed. The misses and the mends that were simulated are given in the
+Each miss was traced on copies of the crossing's netlist, with the bench
+unchanged. The misses, their mends and where they stand are given in the
 following table.
 
 .. list-table::
@@ -339,43 +337,41 @@ following table.
      - Crossings
      - Row and figure
      - Cause
-     - Proposed mend
+     - Mend and state
    * - Input select
      - fs_hot_low, fs_hot_high
-     - input_select_drop: 51.3 and 61.1 mV
-     - The pixel switch XMNPIX (4/0.15) has its gate at VDD and its drain at
-       IN, which sits one MNB gate-source voltage below VDD. It
-       therefore gets the gate drive of the 11 um bias device at the
-       same 10 uA. fs at 85 C puts IN highest (1.15 V at 1.98 V).
-     - XMNPIX at W = 8 (two 4 um fingers): 28.7 mV at fs_hot_high, 23.5 mV at
-       fs_hot_low, 6.0 mV at tt. The leakage rises to 0.016 nA at
-       most.
-   * - One-shot
-     - fs_hot_low, fs_hot_high
-     - reset_width: 0.999 and 0.974 ns
-     - The pulse spans 0.974 to 1.972 ns over the crossings, wider than the 1
-       to 2 ns window. A 7 % larger delay capacitor XMCW lengthened it
-       by 5.6 % at fs_hot_high and 6.0 % at sf_cold_low, so the
-       starved ramp on widthdel makes about 80 % of the width and
-       spreads by 2.1 times itself.
-     - No size of XMCW alone fits: W = 1.44 gave 1.000 and 1.957 ns, W = 1.47
-       gave 1.031 and 2.003 ns (fs_hot_high and sf_cold_low, earlier
-       comparator). The spread of the ramp must shrink, so its current
-       (XMW3 from VBN) or its trip level (XMQ1 and XMQ2) has to track
-       process. No such change was simulated.
+     - input_select_drop: 51.3 and 61.1 mV with the 4/0.15 switch
+     - The pixel switch has its gate at VDD and its drain at IN, one bias
+       device V_GS below VDD, and fs at 85 C puts IN highest (1.15 V at
+       1.98 V).
+     - Mended: the switch is 8/0.15 in two fingers, 37.0 mV at worst and
+       0.014 nA of leakage.
    * - Membrane
      - 85 C except sf_hot_high
-     - membrane_reset: 2.19 to 10.2 mV (ss_hot_low)
-     - At 85 C the 12/0.15 reset switch loses mobility, and at 1.62 V gate
-       drive too, so a 1.04 to 1.10 ns RST leaves 2 pF undischarged.
-     - XM1 at 18/0.15 with three fingers: residual within ±0.71 mV at tt,
-       ss_cold and the six 85 C crossings that missed, extra load 10.7
-       to 14.3 fF, switch leakage 0.11 nA at most (sf_hot_low). The
-       drawn membrane must follow.
+     - membrane_reset: 2.19 to 10.18 mV with the 12/0.15 switch
+     - At 85 C the reset switch loses mobility, and at 1.62 V gate drive
+       too, so a 1.04 to 1.10 ns RST leaves 2 pF undischarged.
+     - Mended: the switch is 18/0.15 in two fingers, drawn, and the
+       residual is within ±0.87 mV at every crossing.
+   * - One-shot
+     - fs_hot_high
+     - reset_width: 0.978 ns
+     - The pulse spans 0.978 to 1.970 ns over the crossings, wider than the
+       1 to 2 ns window. A 7 % larger delay capacitor lengthened it by
+       5.6 % at fs_hot_high and 6.0 % at sf_cold_low, so the starved ramp
+       makes most of the width and spreads with process.
+     - Open, listed in signoff/pending. No size of the capacitor alone
+       fits (1.44 um gave 1.000 and 1.957 ns, 1.47 um gave 1.031 and
+       2.003 ns). The ramp's current or its trip level has to track
+       process.
    * - Neuron
-     - ff_hot_low, ff_hot_rc_high, fs_cold_high, fs_hot_low, sf_hot_low
-     - no row missed; flatness figures void
-     - A 1 ns largest step in the transfer bench gives runt resets (section
-       3.7).
-     - A 0.25 ns largest step in the transfer bench's tran lines, and a check
-       in the transfer measurement that the periods it averages agree.
+     - fs_hot_low, fs_hot_high
+     - flatness of Q at 100 nA: -2.45 and -2.38 % (system budget ±2 %)
+     - The synapse gain at 100 nA rises 1.75 % above its 2 uA value at
+       fs, 85 C.
+     - Open, listed in signoff/pending with the synapse's gain flatness.
+   * - Comparator
+     - fs_hot_low, fs_hot_high
+     - supply 49.0 uA (budget 40 uA)
+     - Not traced yet.
+     - Open, listed in signoff/pending.
