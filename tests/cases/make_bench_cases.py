@@ -11,9 +11,9 @@ The tables are committed with this script.
 
 from pathlib import Path
 
+from case_tables import EDGE, HIGH, step, write
+
 HERE  = Path(__file__).parent
-HIGH  = 1.8
-EDGE  = 0.1e-9
 WIDTH = 1.5e-9
 
 
@@ -23,32 +23,6 @@ def pulses(starts):
     for start in starts:
         rows += [(start, 0.0), (start + EDGE, HIGH), (start + EDGE + WIDTH, HIGH), (start + 2 * EDGE + WIDTH, 0.0)]
     return rows
-
-
-def step(at):
-    return [(at, 0.0), (at + EDGE, HIGH)]
-
-
-def level_at(corners, time, before=0.0):
-    """Piecewise-linear value of `corners` at `time`."""
-    value = before
-    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-        if time > t1:
-            value = v1
-    return value
-
-
-def write(path, columns, stop):
-    """columns: {name: corners}; every corner time becomes a row."""
-    times = sorted({0.0, stop} | {time for corners in columns.values() for time, _ in corners})
-    lines = [" time  " + "  ".join(columns)]
-    for time in times:
-        lines.append(" " + "  ".join(f"{value:.10e}" for value in
-                                     [time] + [level_at(corners, time) for corners in columns.values()]))
-    path.parent.mkdir(exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
 
 
 def train(start, period, count):

@@ -11,9 +11,9 @@ The tables are committed with this script.
 
 from pathlib import Path
 
+from case_tables import EDGE, HIGH, step, write
+
 HERE  = Path(__file__).parent
-HIGH  = 1.8
-EDGE  = 0.1e-9
 DONE  = 15e-6
 
 # Spike widths take turns, so falling edges do not repeat the periods.
@@ -26,30 +26,6 @@ def pulses(starts):
         width = WIDTHS[index % len(WIDTHS)]
         rows += [(start, 0.0), (start + EDGE, HIGH), (start + EDGE + width, HIGH), (start + 2 * EDGE + width, 0.0)]
     return rows
-
-
-def step(at):
-    return [(at, 0.0), (at + EDGE, HIGH)]
-
-
-def level_at(corners, time):
-    value = 0.0
-    for (t0, v0), (t1, v1) in zip(corners, corners[1:]):
-        if t0 <= time <= t1:
-            return v0 if t1 == t0 else v0 + (v1 - v0) * (time - t0) / (t1 - t0)
-        if time > t1:
-            value = v1
-    return value
-
-
-def write(path, columns, stop):
-    times = sorted({0.0, stop} | {time for corners in columns.values() for time, _ in corners})
-    lines = [" time  " + "  ".join(columns)]
-    for time in times:
-        lines.append(" " + "  ".join(f"{value:.12e}" for value in
-                                     [time] + [level_at(corners, time) for corners in columns.values()]))
-    path.parent.mkdir(exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
 
 
 def settling(begin, end, period, offset, ratio):
@@ -90,7 +66,7 @@ def conversion(name, steps):
         "v(done_a)": step(DONE),
         "v(fail_a)": [(0.0, 0.0)],
         "i(vpix)":   current,
-    }, steps[-1][1])
+    }, steps[-1][1], digits=12)
 
 
 conversion("conversion_steps", STEPS)
