@@ -103,10 +103,10 @@ against PMOS threshold.
 Each block was also run at the crossings of the specification's ranges
 (`make crossings`, outside CI); doc/crossings.rst gives the tables.
 
-The whole CI (`.ci/run` on a clean clone with an empty HOME) took
-1322 s (22 minutes) on the eight cores of this machine while three crossing
-runs shared them, ending SIGNOFF OPEN for the neuron, the membrane and the
-comparator and SIGNOFF PASS for the synapse.
+The whole CI (`.ci/run` on a clean clone with an empty HOME, commit
+6be341d) took 1014 s (17 minutes) on the eight cores of this machine,
+ending SIGNOFF OPEN for the neuron, the membrane and the comparator and
+SIGNOFF PASS for the synapse. Its figures equal those of the table.
 
 ## 3. Layout
 
