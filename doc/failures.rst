@@ -348,3 +348,18 @@ the fix that was kept. Figures name the bench and corner that gave them.
    neuron at tt this load makes the untrimmed rate at 1 uA and code 32 read
    -6.21 % extracted against -1.66 % on the schematic (transfer bench), which
    calibration removes.
+
+6.6 Planted synapse fault not caught once the synapse was drawn
+   The neuron's planted fault patched the synapse schematic, but with the
+   synapse drawn every bench simulates the extracted layout, so the mirror
+   row did not move and the fault run failed (signoff run of the neuron).
+   The schematic slip now stands in the synapse's own configuration, where
+   LVS refuses it, and the neuron's fault is a slip in the layout script
+   (the output cascodes' sources on the wrong track), which fails
+   synapse_accuracy.
+
+6.7 Skew bench broken by the crossing script
+   The synapse_skew bench imported its ngspice init from the crossing
+   script, and a rewrite of that script removed it, so both skew rows gave
+   no value (signoff run of the neuron). The bench keeps its own init.
+

@@ -76,6 +76,18 @@ proc synapse_track {x1 x2 y} {
     synapse_paint metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
+# metal1 gate bar from x1 to x2, fed through a via1 at both ends (inset
+# from the bar's ends) and metal2 stubs at stub_y out to the net's verticals
+proc synapse_gate_bar {x1 y1 x2 y2 inset stub_y left right} {
+    synapse_paint metal1 $x1 $y1 $x2 $y2
+    set via_left  [expr {$x1 + $inset}]
+    set via_right [expr {$x2 - $inset}]
+    synapse_via1 $via_left  $stub_y
+    synapse_via1 $via_right $stub_y
+    synapse_track [expr {$left - 0.3}] [expr {$via_left + 0.15}] $stub_y
+    synapse_track [expr {$via_right - 0.15}] [expr {$right + 0.3}] $stub_y
+}
+
 # metal3 vertical 0.6 um wide
 proc synapse_vertical {x y1 y2} {
     synapse_paint metal3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
@@ -176,15 +188,8 @@ proc draw_synapse {} {
     }
 
     # gate bar X between the rows, fed from both ends
-    set bar_left  [expr {$px - 5.98}]
-    set bar_right [expr {($last_unit - 1) * $px + 5.98}]
-    synapse_paint metal1 $bar_left 3.205 $bar_right [expr {$py - 3.205}]
-    set via_left  [expr {$bar_left + 0.3}]
-    set via_right [expr {$bar_right - 0.3}]
-    synapse_via1 $via_left  $synapse_x_stub_y
-    synapse_via1 $via_right $synapse_x_stub_y
-    synapse_track [expr {$left(X) - 0.3}] [expr {$via_left + 0.15}] $synapse_x_stub_y
-    synapse_track [expr {$via_right - 0.15}] [expr {$right(X) + 0.3}] $synapse_x_stub_y
+    synapse_gate_bar [expr {$px - 5.98}] 3.205 [expr {($last_unit - 1) * $px + 5.98}] [expr {$py - 3.205}] \
+        0.3 $synapse_x_stub_y $left(X) $right(X)
 
     # row tracks
     foreach row {0 1} {
@@ -233,15 +238,9 @@ proc draw_synapse {} {
     }
 
     # gate bar IN over the four cascodes, fed from both ends
-    set bar_left  [expr {$first_x + $synapse_cascode_pitch_x - 4.415}]
-    set bar_right [expr {$first_x + ($last_cascode - 1) * $synapse_cascode_pitch_x + 4.415}]
-    synapse_paint metal1 $bar_left [expr {$yc + 6.455}] $bar_right [expr {$yc + 6.8}]
-    set via_left  [expr {$bar_left + 0.19}]
-    set via_right [expr {$bar_right - 0.19}]
-    synapse_via1 $via_left  $synapse_in_stub_y
-    synapse_via1 $via_right $synapse_in_stub_y
-    synapse_track [expr {$left(IN) - 0.3}] [expr {$via_left + 0.15}] $synapse_in_stub_y
-    synapse_track [expr {$via_right - 0.15}] [expr {$right(IN) + 0.3}] $synapse_in_stub_y
+    synapse_gate_bar [expr {$first_x + $synapse_cascode_pitch_x - 4.415}] [expr {$yc + 6.455}] \
+        [expr {$first_x + ($last_cascode - 1) * $synapse_cascode_pitch_x + 4.415}] [expr {$yc + 6.8}] \
+        0.19 $synapse_in_stub_y $left(IN) $right(IN)
 
     # row tracks; OUT stays over the output cascodes
     foreach net {VDD X DRAIN2 DRAIN1} {

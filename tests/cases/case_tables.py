@@ -31,3 +31,14 @@ def write(path, columns, stop, digits=10):
                                      [time] + [level_at(corners, time) for corners in columns.values()]))
     path.parent.mkdir(exist_ok=True)
     path.write_text("\n".join(lines) + "\n")
+
+
+def write_conversion(path, spikes, done, current, stop, fail=None, digits=10):
+    """A table in the form of the conversion bench; spikes are pulse corners."""
+    write(path, {
+        "v(spike)":  spikes,
+        "v(rst_a)":  step(0.1e-6),
+        "v(done_a)": step(done),
+        "v(fail_a)": fail or [(0.0, 0.0)],
+        "i(vpix)":   current,
+    }, stop, digits)

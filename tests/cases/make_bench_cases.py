@@ -11,7 +11,7 @@ The tables are committed with this script.
 
 from pathlib import Path
 
-from case_tables import EDGE, HIGH, step, write
+from case_tables import EDGE, HIGH, step, write, write_conversion
 
 HERE  = Path(__file__).parent
 WIDTH = 1.5e-9
@@ -66,13 +66,7 @@ def conversion(name, slow_periods):
         else:
             first = max(begin, done) + 0.02e-6
             spikes += [s for s in train(first, 1 / (gain * level * 1e12), 200) if s < end]
-    write(HERE / name / "conversion.txt", {
-        "v(spike)":  pulses(spikes),
-        "v(rst_a)":  step(0.1e-6),
-        "v(done_a)": step(done),
-        "v(fail_a)": [(0.0, 0.0)],
-        "i(vpix)":   current,
-    }, plan[-1][1])
+    write_conversion(HERE / name / "conversion.txt", pulses(spikes), done, current, plan[-1][1])
 
 
 conversion("conversion", [1 / (0.99 * 0.1e6)] * 6)

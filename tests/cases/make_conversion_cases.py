@@ -11,7 +11,7 @@ The tables are committed with this script.
 
 from pathlib import Path
 
-from case_tables import EDGE, HIGH, step, write
+from case_tables import EDGE, HIGH, write_conversion
 
 HERE  = Path(__file__).parent
 DONE  = 15e-6
@@ -60,13 +60,7 @@ def conversion(name, steps):
         period = 1 / (level * 1e12 * (1 + error / 100))
         first = max(begin, DONE) + 0.02e-6
         spikes += settling(first, end, period, offset, ratio)
-    write(HERE / name / "conversion.txt", {
-        "v(spike)":  pulses(spikes),
-        "v(rst_a)":  step(0.1e-6),
-        "v(done_a)": step(DONE),
-        "v(fail_a)": [(0.0, 0.0)],
-        "i(vpix)":   current,
-    }, steps[-1][1], digits=12)
+    write_conversion(HERE / name / "conversion.txt", pulses(spikes), DONE, current, steps[-1][1], digits=12)
 
 
 conversion("conversion_steps", STEPS)
