@@ -104,7 +104,7 @@ Each block was also run at the crossings of the specification's ranges
 (`make crossings`, outside CI); doc/crossings.rst gives the tables.
 
 The whole CI (`.ci/run` on a clean clone with an empty HOME, commit
-6be341d) took 1014 s (17 minutes) on the eight cores of this machine,
+9740aca) took 1021 s (17 minutes) on the eight cores of this machine,
 ending SIGNOFF OPEN for the neuron, the membrane and the comparator and
 SIGNOFF PASS for the synapse. Its figures equal those of the table.
 
