@@ -40,20 +40,29 @@ module alkif_cal #(
   // Search
   //----------------------------------------------------------------------------
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     START,
     SETTLE,
     TRIAL,
+    ZERO_TRIAL,
     FINISHED
   } state_t;
 
-  localparam int PERIOD_BITS = $clog2(MAX_CYCLES + 2);
+  // The count saturates above PERIOD_SLOW
+  localparam int PERIOD_BITS = $clog2(MAX_CYCLES + 4);
   localparam int IDLE_BITS   = $clog2(WATCHDOG);
 
   localparam logic [PERIOD_BITS-1:0] PERIOD_FULL = '1;
   localparam logic [PERIOD_BITS-1:0] PERIOD_MAX  = PERIOD_BITS'(MAX_CYCLES);
+
+  // About one LSB beyond target at code 63 and at code 0
+  localparam logic [PERIOD_BITS-1:0] PERIOD_FAST = PERIOD_BITS'(MAX_CYCLES - 1);
+  localparam logic [PERIOD_BITS-1:0] PERIOD_SLOW = PERIOD_BITS'(MAX_CYCLES + 2);
+
   localparam logic [IDLE_BITS-1:0]   IDLE_LAST   = IDLE_BITS'(WATCHDOG - 1);
   localparam logic [5:0]             CODE_MID    = 6'b100000;
+  localparam logic [5:0]             CODE_ONE    = 6'b000001;
+  localparam logic [5:0]             CODE_TOP    = 6'b111111;
 
   state_t                 state;
   logic [2:0]             trial_bit;
@@ -81,7 +90,7 @@ module alkif_cal #(
           state <= SETTLE;
         end
 
-        SETTLE, TRIAL: begin
+        SETTLE, TRIAL, ZERO_TRIAL: begin
           if (cycles != PERIOD_FULL) cycles <= cycles + 1'b1;
 
           if (spike_event) begin
@@ -94,22 +103,39 @@ module alkif_cal #(
               event_count <= 2'd0;
               cycles      <= PERIOD_BITS'(1);
 
-              if (state == SETTLE) begin
-                state <= TRIAL;
-              end else begin
-                // Four periods longer than MAX_CYCLES mean a rate below
-                // target, so this bit raised the threshold too far.
-                if (cycles > PERIOD_MAX) code[trial_bit] <= 1'b0;
+              case (state)
+                SETTLE: state <= TRIAL;
 
-                if (trial_bit == 3'd0) begin
+                TRIAL: begin
+                  // Four periods longer than MAX_CYCLES mean a rate below
+                  // target, so this bit raised the threshold too far.
+                  if (cycles > PERIOD_MAX) code[trial_bit] <= 1'b0;
+
+                  if (trial_bit != 3'd0) begin
+                    code[trial_bit - 1'b1] <= 1'b1;
+                    trial_bit              <= trial_bit - 1'b1;
+                  end else if (code == CODE_ONE && cycles > PERIOD_MAX) begin
+                    // The search never times code 0, so it gets a trial of
+                    // its own before the result is judged.
+                    state <= ZERO_TRIAL;
+                  end else begin
+                    // A search ending at code 63 is judged on this count
+                    state <= FINISHED;
+                    cal   <= 1'b0;
+                    done  <= 1'b1;
+                    fail  <= code == CODE_TOP && cycles < PERIOD_FAST;
+                  end
+                end
+
+                ZERO_TRIAL: begin
                   state <= FINISHED;
                   cal   <= 1'b0;
                   done  <= 1'b1;
-                end else begin
-                  code[trial_bit - 1'b1] <= 1'b1;
-                  trial_bit              <= trial_bit - 1'b1;
+                  fail  <= cycles > PERIOD_SLOW;
                 end
-              end
+
+                default: ;
+              endcase
             end
           end else if (idle == IDLE_LAST) begin
             state <= FINISHED;
@@ -122,7 +148,8 @@ module alkif_cal #(
           end
         end
 
-        FINISHED: ;
+        // FINISHED holds its outputs until reset
+        default: ;
 
       endcase
     end

@@ -15,3 +15,15 @@ $(COSIM_DIR)/alkif_cal_cosim.so: $(RTL_SOURCES)
 	rm -rf $(COSIM_DIR)/alkif_cal_cosim_obj_dir $@
 	cd $(COSIM_DIR) && ngspice -b vlnggen -- $(RTL_SOURCES:%=$(CURDIR)/%)
 	@test -s $@ || { echo "vlnggen wrote no library"; exit 1; }
+
+#------------------------------------------------------------------------------
+# Logic benches by hand
+#------------------------------------------------------------------------------
+
+.PHONY: logic logic-reset
+
+logic:
+	bash benches/logic.sh build/logic/logic
+
+logic-reset:
+	bash benches/logic_reset.sh build/logic/reset
