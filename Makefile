@@ -14,7 +14,7 @@ CONFIGS  := signoff/alkif.toml signoff/synapse.toml signoff/membrane.toml signof
 
 XSCHEM   := xschem -n -s -q -x --rcfile xschemrc --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all views netlist layout layout-picture neuron test unit signoff crossings clean
+.PHONY: all views netlist layout layout-picture neuron test unit signoff crossings step flow clean
 
 #------------------------------------------------------------------------------
 # Views and the neuron at typical
@@ -81,6 +81,22 @@ CROSS_JOBS    ?= 2
 
 crossings: views
 	$(PYTHON) scripts/crossings.py $(CROSS_BENCHES) --jobs $(CROSS_JOBS)
+
+#------------------------------------------------------------------------------
+# Calibration logic through the stock OpenROAD flow, run folder build/flow
+#------------------------------------------------------------------------------
+
+flow:
+	bash flow/run.sh
+
+#------------------------------------------------------------------------------
+# Pixel step response, outside CI
+#------------------------------------------------------------------------------
+
+STEP_CORNER ?= tt
+
+step: views layout
+	signoff sim benches/step.toml step --corner $(STEP_CORNER) --out build/step/$(STEP_CORNER)
 
 clean:
 	rm -rf build

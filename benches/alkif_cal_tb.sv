@@ -26,6 +26,7 @@ module alkif_cal_tb;
   localparam int  FAST_COUNT     = 199;    // code 63 fails below
   localparam int  SLOW_COUNT     = 202;    // code 0 fails above
   localparam int  WATCHDOG       = 1024;
+  localparam int  RESET_CLOCKS   = 3;      // reset synchroniser and START
   localparam int  SETTLE_SPIKES  = 4;
   localparam int  TRIAL_SPIKES   = 4;
   localparam int  TRIALS         = 6;
@@ -374,7 +375,7 @@ module alkif_cal_tb;
 
   // DONE and CAL around the end, and the outputs held after it
   task automatic check_sequencing();
-    check(cal_rises == 1 && cal_rise_ns - release_ns <= CLOCK_NS,
+    check(cal_rises == 1 && cal_rise_ns - release_ns <= RESET_CLOCKS * CLOCK_NS,
           $sformatf("CAL rose %0d times, %0.1f ns after release", cal_rises, cal_rise_ns - release_ns));
     check(done_rises == 1 && cal_falls == 1 && cal_fall_ns == done_rise_ns,
           $sformatf("DONE rose %0d times and CAL fell %0d times, not together", done_rises, cal_falls));

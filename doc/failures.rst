@@ -363,3 +363,20 @@ the fix that was kept. Figures name the bench and corner that gave them.
    script, and a rewrite of that script removed it, so both skew rows gave
    no value (signoff run of the neuron). The bench keeps its own init.
 
+
+7. Model and calibration logic
+==============================
+
+7.1 Logic bench stuck at the watchdog
+   The first cases of the logic bench set rst_n to 0 at time 0 without an
+   edge, so the toggle flop of the spike capture never saw its reset and
+   stayed unknown in Icarus, and every case ended at the watchdog. The
+   bench now drives rst_n from unknown to 0 at 0.5 ns, as a real reset
+   does. The logic was not at fault.
+
+7.2 Reset released asynchronously to every flop
+   The routed logic showed rst_n reaching all 41 flops directly (OpenROAD
+   flow, slow corner), so a release close to a clock edge could let flops
+   leave reset one cycle apart. The clock domain now leaves reset through a
+   two-flop synchroniser, which still asserts at once. CAL rises two cycles
+   later, and the logic bench's bound on that delay follows.

@@ -30,9 +30,9 @@ set_load 0.01 $outputs
 set_output_delay -clock clk -max 2.0 $outputs
 set_output_delay -clock clk -min 0.0 $outputs
 
-# rst_n is asynchronous to both clocks, so it arrives with no clock. Its
-# release is bounded to half a clock period at every register and has no
-# removal check.
+# rst_n is asynchronous to both clocks, so it arrives with no clock. It
+# reaches only the reset synchroniser and the toggle flop, where its release
+# is bounded to half a clock period with no removal check.
 set_input_delay 0.0 [get_ports rst_n]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]

@@ -16,6 +16,21 @@ module alkif_cal #(
 );
 
   //----------------------------------------------------------------------------
+  // Reset synchroniser
+  //----------------------------------------------------------------------------
+
+  // rst_n is asserted asynchronously and released two clock edges later, so
+  // every flop of the clock domain leaves reset on the same edge.
+  logic [1:0] reset_sync;
+  logic       rst_clk_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign rst_clk_n = reset_sync[1];
+
+  //----------------------------------------------------------------------------
   // Spike capture
   //----------------------------------------------------------------------------
 
@@ -29,8 +44,8 @@ module alkif_cal #(
 
   logic [2:0] spike_sync;
 
-  always_ff @(posedge clk or negedge rst_n)
-    if (!rst_n) spike_sync <= 3'b000;
+  always_ff @(posedge clk or negedge rst_clk_n)
+    if (!rst_clk_n) spike_sync <= 3'b000;
     else        spike_sync <= {spike_sync[1:0], spike_toggle};
 
   logic spike_event;
@@ -70,8 +85,8 @@ module alkif_cal #(
   logic [PERIOD_BITS-1:0] cycles;
   logic [IDLE_BITS-1:0]   idle;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk or negedge rst_clk_n) begin
+    if (!rst_clk_n) begin
       state       <= START;
       trial_bit   <= 3'd5;
       event_count <= 2'd0;
