@@ -179,7 +179,9 @@ each finding are named beside it.
      - high
      - C_m is taken from the whole VMEM node with the synapse, the drawn
        membrane, the comparator and the top level's wire at 2 uA.
-     - open: the model and its command bench are not built yet
+     - closed: model bench at every corner, C_m 2.181, 2.433 and
+       1.948 pF at tt, ss_cold and ff_hot; model_agreement -0.35, -0.30
+       and -0.46 % (CI run of commit 75acdda)
    * - L3
      - The end-of-range FAIL cannot be decided at code 0 and flags every
        code 63, and the calibration budget counted 24 periods where the
@@ -188,8 +190,10 @@ each finding are named beside it.
      - Code 63 fails only with a count below 199; a search that ends at
        code 0 makes one more trial there and fails above 202. The budget
        is 18 us at ss_cold.
-     - open: the logic change and its self-checking bench are not built
-       yet; row startup_time holds the present FSM
+     - closed: logic bench cases at -24.5 % and +24 % end at codes 0 and
+       63 without FAIL, -30 % and +30 % with FAIL, exact counts of 198 to
+       203 cycles at codes 0 and 63 (logic_failures 0 of 806 checks);
+       startup_time 15.46 us at ss_cold (CI run of commit 75acdda)
    * - L4
      - The landed comparator pair (4/0.35, 1.4 um2) gives an offset sigma
        near 17 mV, while a negative offset eats the reach of code 63 at

@@ -380,3 +380,39 @@ the fix that was kept. Figures name the bench and corner that gave them.
    leave reset one cycle apart. The clock domain now leaves reset through a
    two-flop synchroniser, which still asserts at once. CAL rises two cycles
    later, and the logic bench's bound on that delay follows.
+
+7.3 Threshold deck too slow at ss_cold
+   The model's first threshold deck solved one operating point per trim
+   code and swept the comparator trip in 1000 fine points, and most points
+   needed gmin stepping, so it took over 90 s at ss_cold. One DC sweep of a
+   source whose level sets the code bits through the kit buffers now gives
+   all 64 levels, and a 1 mV trip sweep is followed by a 0.05 mV one
+   around the trip (16 s).
+
+7.4 Static and firing neuron in one deck
+   A deck that held both the static copy of the neuron and the firing one
+   failed every operating point, because the firing copy's current source
+   into VMEM has no DC path. The two are separate decks, and the firing
+   runs start from .ic values.
+
+7.5 Spike times truncated to whole nanoseconds in Verilator
+   Verilator 5.046 truncates $realtime * 1.0e-9 inside a function to whole
+   nanoseconds, so the model's spikes jittered by up to 0.5 ns. The model
+   takes the time into a realtime variable first. Verilator also reads a
+   comment line that begins with its own name as a pragma, and stops on
+   ZERODLY for computed delays, so the comments were reworded and the
+   delay is wrapped in lint pragmas.
+
+7.6 String parameter override in Icarus
+   Icarus 13 accepts a string parameter override only as a literal, not
+   from another parameter ("Unable to bind variable"). The model's
+   testbench passes the file name as a literal and runs in the bench's own
+   folder.
+
+7.7 Planted DAC fault judged on the longest bench
+   The planted bit-order fault of the trim DAC was first judged on
+   transfer_typical, whose transfer bench ran 15.5 minutes under the fault
+   run's load, a whole extra transfer run in every CI. The same fault is
+   judged on dac_monotonic (trim_dac bench, seconds), and its move of the
+   model's V_th(32) from 0.4998 to 0.3788 V stands in the patch's text
+   (trim_dac bench, tt, schematic).

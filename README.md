@@ -16,6 +16,12 @@ FSM (SystemVerilog) switches in a 2 uA bench current, times four periods
 with a 100 MHz bench clock and sets the trim code by successive
 approximation. It runs in ngspice through d_cosim with Verilator.
 
+A real-number SystemVerilog model (model/alkif_neuron_model.sv) follows the
+neuron's period equation with every term taken from block benches at the
+corner being judged. It gives the full transfer curve and runs the
+calibration logic's self-checking testbench. The logic also has an Icarus
+reset test and is placed and routed by the stock OpenROAD flow.
+
 ## 1. Block diagram
 
 ```
@@ -32,13 +38,15 @@ approximation. It runs in ngspice through d_cosim with Verilator.
 
 The leaf cells are xschem schematics in xschem/. The analog top level
 alkif_neuron (spice/alkif_neuron.spice) is hand-written SPICE, and the
-calibration logic is rtl/alkif_cal.sv with its co-simulation wrapper.
+calibration logic is rtl/alkif_cal.sv with its co-simulation wrapper. The model's parameter file
+model/parameters_tt.txt is written by its command bench, benches/model.py,
+at tt.
 
 ## 2. Results
 
-The table below gives every figure of the specification that has been
-simulated so far, with the project's own rows. All come from one CI run of
-a clean clone on 2026-12-25 (commit 52fffd4, `signoff run` on every
+The table below gives every figure of the specification, with the
+project's own rows. All come from one CI run of
+a clean clone on 2026-12-25 (commit 75acdda, `signoff run` on every
 configuration in signoff/), at tt (1.8 V, 27 C), ss_cold (ss, 1.62 V,
 -40 C, passives high) and ff_hot (ff, 1.98 V, 85 C, passives low). The
 synapse, the membrane and the comparator are drawn, and every bench that
@@ -48,15 +56,19 @@ the routing between blocks keeps its estimated wire loads. The column
 Netlist says extracted where the bench holds nothing but drawn cells,
 extracted core where it holds drawn cells with schematic ones, and
 schematic where it holds no drawn cell. Rates after trim follow a
-calibration by the FSM at the same corner.
+calibration by the FSM at the same corner. The model row sets the
+real-number model, with its parameters from block benches at the same
+corner, against a transistor run of the whole neuron. The logic rows come
+from Icarus runs of the RTL around the model, and the flow rows from the
+routed logic at the slow and fast corners of sky130hd.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Trim |
 |---|---|---|---|---|---|---|---|
-| rate error at 100 nA | ±4 % | +1.72 % | +1.38 % | +1.72 % | conversion | extracted core | after |
+| rate error at 100 nA | ±4 % | +1.73 % | +1.38 % | +1.72 % | conversion | extracted core | after |
 | rate error at 1 uA, worst of two levels | ±4 % | +1.12 % | +0.86 % | +0.53 % | conversion | extracted core | after |
 | rate error at 5 uA | ±4 % | -0.85 % | -1.58 % | -1.36 % | conversion | extracted core | after |
 | rate error at 10 uA (stretch) | ±5 % | -3.00 % | -4.02 % | -3.35 % | conversion | extracted core | after |
-| calibration time, worst of three pixels | 20 us | 14.84 us | 15.44 us | 14.70 us | startup | extracted core | after |
+| calibration time, worst of three pixels | 20 us | 14.86 us | 15.46 us | 14.72 us | startup | extracted core | after |
 | rate error at 1 uA after calibration, worst | ±3 % | +1.12 % | +0.86 % | +1.35 % | startup | extracted core | after |
 | rate error at 5 uA, references after VDD | ±4 % | -1.99 % | -1.79 % | -1.66 % | powerup | extracted core | after |
 | rate error with the code found at the other supply and temperature limit, worst | ±4 % | +1.78 % | -1.57 % | +2.55 % | drift | extracted core | after |
@@ -73,12 +85,18 @@ calibration by the FSM at the same corner.
 | fastest code above 2 MHz at 2 uA | 5 % | 19.2 % | 6.3 % | 40.7 % | transfer | extracted core | before |
 | power at 5 uA, clock stopped | 150 uW | 81.3 uW | | | power | extracted core | code 32 |
 | sigma of comparator offset, 30 seeds | 9 mV | 7.20 mV | | | comparator_offset | extracted core | |
-| worst comparator lag past the trip | 4 ns | 4.82 ns (missed) | 5.59 ns (missed) | 3.95 ns | comparator | extracted core | |
+| worst comparator lag past the trip | 4 ns | 4.75 ns (missed) | 5.57 ns (missed) | 3.95 ns | comparator | extracted core | |
 | comparator supply | 40 uA | 32.4 uA | 29.5 uA | 38.7 uA | comparator | extracted core | |
 | reset width | 1 to 2 ns | 1.30 ns | 1.68 ns | 1.22 ns | oneshot | extracted core | |
 | VMEM left by reset with 10 uA flowing | ±2 mV | -0.66 mV | -0.46 mV | -0.89 mV | membrane | extracted | |
 | input switch drop at 10 uA | 50 mV | 6.6 mV | 3.4 mV | 13.6 mV | input_select | schematic | |
-| model agreement at 1 uA | ±2 % | not built | | | model | | |
+| model rate against the transistors at 1 uA, code 32 | ±2 % | -0.35 % | -0.30 % | -0.46 % | model | model against extracted core | before |
+| failed checks of the logic bench | 0 | 0 | | | logic | model and RTL | |
+| checks made by the logic bench | at least 20 | 806 | | | logic | model and RTL | |
+| outputs unknown after reset in Icarus | 0 | 0 | | | logic_reset | RTL | |
+| worst setup slack, slow and fast, 5 % derate | at least 0 | 4.95 ns | | | flow | routed sky130hd | |
+| worst hold slack, slow and fast, 5 % derate | at least 0 | 0.161 ns | | | flow | routed sky130hd | |
+| routing and antenna violations | 0 | 0 and 0 | | | flow | routed sky130hd | |
 
 The transfer bench runs untrimmed, and its rate at code 32 reads -9.79 %
 extracted against -3.68 % on the schematic (make crossings, tt). About
@@ -104,9 +122,13 @@ Each block was also run at the crossings of the specification's ranges
 (`make crossings`, outside CI); doc/crossings.rst gives the tables.
 
 The whole CI (`.ci/run` on a clean clone with an empty HOME, commit
-9740aca) took 1021 s (17 minutes) on the eight cores of this machine,
+75acdda) took 1021 s (17 minutes) on the eight cores of this machine,
 ending SIGNOFF OPEN for the neuron, the membrane and the comparator and
-SIGNOFF PASS for the synapse. Its figures equal those of the table.
+SIGNOFF PASS for the synapse. The table holds its figures.
+
+doc/datasheet.rst gives the same figures as a datasheet, with the model's
+parameters, the calibration logic's results, the response to a pixel step
+and the plots.
 
 ## 3. Layout
 
@@ -141,7 +163,9 @@ of the specification not built yet.
 ## 5. Use
 
 The kit is found through PDK_ROOT (default /opt/pdk) and PDK (sky130A).
-xschem, ngspice 45, Verilator, Magic, netgen, KLayout and signoff must be on PATH.
+xschem, ngspice 45, Verilator, Icarus Verilog 13, Yosys, OpenROAD, Magic,
+netgen, KLayout and signoff must be on PATH, and FLOW_HOME must name the
+flow folder of OpenROAD-flow-scripts.
 
 | Command | Action |
 |---|---|
@@ -150,10 +174,16 @@ xschem, ngspice 45, Verilator, Magic, netgen, KLayout and signoff must be on PAT
 | `make layout-picture` | writes doc/core_layout.png from the built GDS with KLayout's Python module ($PYTHON_EXE) |
 | `make test` | runs the measurement tests, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
 | `make crossings` | runs every block's bench and the neuron's transfer bench at the crossings of the specification's ranges, outside CI (CROSS_BENCHES, CROSS_JOBS) |
+| `make logic` | runs the self-checking bench of the calibration logic around the model in Icarus |
+| `make logic-reset` | runs the Icarus reset test of the calibration logic |
+| `make flow` | runs the stock OpenROAD flow (sky130hd) on the calibration logic and prints its slack and violations (FLOW_HOME) |
+| `make step` | runs the pixel step from 100 nA to 5 uA and back after calibration, outside CI (STEP_CORNER, default tt) |
+| `python3 scripts/datasheet_plots.py --run DIR --step DIR` | writes the datasheet's plots from a sign-off run's folder and a step run's folder; needs matplotlib, which CI does not install |
 
 ## 6. Documents
 
-doc/design_review.rst holds the review findings with their fixes and the
+doc/datasheet.rst is the cell's datasheet, with the source and trim state
+of every figure. doc/design_review.rst holds the review findings with their fixes and the
 runs that cover them. doc/failures.rst keeps each design failure met, with
 its cause and fix. doc/crossings.rst gives every block at the crossings of
 the specification's ranges.
