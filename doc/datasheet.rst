@@ -786,13 +786,19 @@ signoff/pending, with the best figure reached.
      - The mirror area that this needs breaks the 10 us start-up at
        100 nA. Three sizings are recorded.
    * - membrane_load
-     - 11.1 fF on the schematic against 20 fF
+     - 111.1 to 112.8 fF extracted, 11.1 fF on the schematic, against
+       20 fF
      - The extraction counts the metal4 over the MIM's top plate as load on
        VMEM (111 to 113 fF), a fault of the tool's rules. The model's C_m
        and the transistor benches carry it alike.
 
-The crossing runs (`make crossings`, outside CI) miss three block budgets,
-listed in signoff/pending: the reset width at fs, 85 C, 1.98 V
-(0.978 ns against 1 ns), the charge per spike at 100 nA at fs, 85 C
-(-2.45 % against ±2 %) and the comparator supply at fs, 85 C (49 uA
-against 40 uA).
+Two block budgets are missed at the sign-off corners and listed in
+signoff/pending: the mirror gain at 100 nA lies 0.61 % above its 2 uA
+value at ff_hot against 0.5 % (synapse bench), and the lost charge
+I_in * t_d changes by 14.0 to 16.2 fC from 2 uA to 5 uA against 12 fC
+(oneshot bench). The flatness of the charge per spike, which both feed,
+stays within its ±2 % system budget at those corners (transfer bench).
+The crossing runs (`make crossings`, outside CI) miss three more, also
+listed: the reset width at fs, 85 C, 1.98 V (0.978 ns against 1 ns), the
+charge per spike at 100 nA at fs, 85 C (-2.45 % against ±2 %) and the
+comparator supply at fs, 85 C (49 uA against 40 uA).
