@@ -23,7 +23,7 @@ $(COSIM_DIR)/alkif_cal_cosim.so: $(RTL_SOURCES)
 .PHONY: logic logic-reset
 
 logic:
-	bash benches/logic.sh build/logic/logic
+	bash benches/logic.sh alkif_cal_tb failures checks
 
 logic-reset:
-	bash benches/logic_reset.sh build/logic/reset
+	bash benches/logic.sh alkif_cal_reset_tb unknown_outputs
