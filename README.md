@@ -124,9 +124,9 @@ Each block was also run at the crossings of the specification's ranges
 The whole CI (`.ci/run` on a clean clone with an empty HOME, commit
 75acdda) took 1021 s (17 minutes) on the eight cores of this machine,
 ending SIGNOFF OPEN for the neuron, the membrane and the comparator and
-SIGNOFF PASS for the synapse. The table holds its figures. A second
-clean-clone run, of commit 4029378 with only documents changed, took
-1081 s and gave the same figures.
+SIGNOFF PASS for the synapse. The table holds its figures. The last
+clean-clone run, of commit 99ac16d (one runner for both logic testbenches
+and the documents), took 1080 s and gave the same figures.
 
 doc/datasheet.rst gives the same figures as a datasheet, with the model's
 parameters, the calibration logic's results, the response to a pixel step
