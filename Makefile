@@ -7,7 +7,7 @@ PDK      ?= sky130A
 export PDK_ROOT PDK
 
 PYTHON   ?= python3
-CELLS    := synapse input_select membrane comparator oneshot trim_dac bias
+CELLS    := synapse input_select membrane comparator oneshot trim_dac bias leak
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/alkif.toml
 CONFIGS  := signoff/alkif.toml signoff/synapse.toml signoff/membrane.toml signoff/comparator.toml
@@ -48,8 +48,13 @@ layout:
 layout-picture: layout
 	$${PYTHON_EXE:?PYTHON_EXE names the Python with the klayout module} scripts/core_layout.py doc/core_layout.png
 
-neuron: views
-	signoff sim $(CONFIG) transfer --corner tt | grep -E 'transfer tt|rate_'
+# The untrimmed transfer at tt on the drawn core; the whole log stays in
+# build/neuron, and a failed run fails the target.
+neuron: views layout
+	@mkdir -p build/neuron
+	signoff sim $(CONFIG) transfer --corner tt --out build/neuron/transfer > build/neuron/transfer.log 2>&1 \
+	    || { cat build/neuron/transfer.log; exit 1; }
+	@grep -E 'transfer tt|rate_' build/neuron/transfer.log
 
 #------------------------------------------------------------------------------
 # Tests and sign-off

@@ -5,26 +5,35 @@
 
 module alkif_cal_reset_tb;
 
-  // Every input starts unknown
+  // Every input starts unknown. The mode inputs stay unknown throughout, so
+  // the modes must come from their defaults until DONE.
   logic       clk;
   logic       rst_n;
   logic       spike;
+  logic [1:0] weight_cfg;
+  logic [2:0] leak_cfg;
   wire  [5:0] code;
   wire        cal;
   wire        done;
   wire        fail;
+  wire  [1:0] weight;
+  wire  [2:0] leak;
 
   alkif_cal dut (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .spike (spike),
-    .code  (code),
-    .cal   (cal),
-    .done  (done),
-    .fail  (fail)
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .spike      (spike),
+    .weight_cfg (weight_cfg),
+    .leak_cfg   (leak_cfg),
+    .code       (code),
+    .cal        (cal),
+    .done       (done),
+    .fail       (fail),
+    .weight     (weight),
+    .leak       (leak)
   );
 
-  wire [8:0] outputs = {fail, done, cal, code};
+  wire [13:0] outputs = {leak, weight, fail, done, cal, code};
   int        unknown_outputs = 0;
 
   // x and z both count

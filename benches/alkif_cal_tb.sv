@@ -37,22 +37,27 @@ module alkif_cal_tb;
   // Logic under test and the neuron model
   //----------------------------------------------------------------------------
 
-  logic       clk         = 1'b0;
+  logic       clk           = 1'b0;
+  bit         clock_running = 1'b1;
   logic       rst_n;
-  logic       bench_spike = 1'b0;
+  logic       bench_spike   = 1'b0;
   logic       model_spike;
   logic       spike;
+  logic [1:0] weight_cfg    = 2'b01;
+  logic [2:0] leak_cfg      = 3'b000;
   logic [5:0] code;
   logic       cal;
   logic       done;
   logic       fail;
+  logic [1:0] weight;
+  logic [2:0] leak;
 
   real i_cal      = I_CAL;
   real i_pixel    = I_PIXEL;
   real i_in       = I_PIXEL;
   real gain_error = 0.0;
 
-  always #(CLOCK_NS / 2.0) clk = ~clk;
+  always #(CLOCK_NS / 2.0) if (clock_running) clk = ~clk;
 
   // input_select
   always @(cal or i_cal or i_pixel) i_in = (cal === 1'b1) ? i_cal : i_pixel;
@@ -60,19 +65,27 @@ module alkif_cal_tb;
   assign spike = model_spike | bench_spike;
 
   alkif_cal dut (
-    .clk   (clk),
-    .rst_n (rst_n),
-    .spike (spike),
-    .code  (code),
-    .cal   (cal),
-    .done  (done),
-    .fail  (fail)
+    .clk        (clk),
+    .rst_n      (rst_n),
+    .spike      (spike),
+    .weight_cfg (weight_cfg),
+    .leak_cfg   (leak_cfg),
+    .code       (code),
+    .cal        (cal),
+    .done       (done),
+    .fail       (fail),
+    .weight     (weight),
+    .leak       (leak)
   );
 
+  // The model takes the modes from the logic, so a mode passed through
+  // during the search would move the trim as well.
   alkif_neuron_model neuron (
     .i_in       (i_in),
     .gain_error (gain_error),
     .code       (code),
+    .weight     (weight),
+    .leak       (leak),
     .spike      (model_spike)
   );
 
@@ -177,6 +190,16 @@ module alkif_cal_tb;
         if (code_delay_ns < LATENCY_MIN_NS || code_delay_ns > LATENCY_MAX_NS) late_changes++;
       end
     end
+  end
+
+  // Modes at every clock: the defaults until DONE, the inputs after it
+  int mode_search_errors;
+  int mode_done_errors;
+
+  always @(posedge clk) begin
+    #1;
+    if (rst_n === 1'b1 && done === 1'b0 && !(weight === 2'b01 && leak === 3'b000)) mode_search_errors++;
+    if (done === 1'b1 && !(weight === weight_cfg && leak === leak_cfg)) mode_done_errors++;
   end
 
   //----------------------------------------------------------------------------
@@ -324,10 +347,17 @@ module alkif_cal_tb;
     bench_spike = 1'b0;
   endtask
 
+  // Every case runs with its own configuration set before release, so the
+  // search is judged with the modes set.
+  int configuration = 0;
+
   task automatic enter_reset();
     rst_n = 1'b0;
     stop_bench_neuron();
     repeat (3) @(posedge clk);
+    configuration = (configuration + 3) % 32;
+    weight_cfg    = configuration[1:0];
+    leak_cfg      = configuration[4:2];
   endtask
 
   // Released half a clock away from the rising edge unless at once
@@ -344,6 +374,8 @@ module alkif_cal_tb;
     fail_rises    = 0;
     held_changes  = 0;
     code_changes  = 0;
+    mode_search_errors = 0;
+    mode_done_errors   = 0;
     late_changes  = 0;
     code_seen     = code;
     release_ns    = $realtime;
@@ -371,10 +403,15 @@ module alkif_cal_tb;
     check(code === 6'd32 && cal === 1'b0 && done === 1'b0 && fail === 1'b0,
           $sformatf("%s, code %0d cal %b done %b fail %b instead of the reset values", when, code, cal,
                     done, fail));
+    check(weight === 2'b01 && leak === 3'b000,
+          $sformatf("%s, weight %b leak %b instead of the defaults", when, weight, leak));
   endtask
 
   // DONE and CAL around the end, and the outputs held after it
   task automatic check_sequencing();
+    check(weight === weight_cfg && leak === leak_cfg,
+          $sformatf("weight %b leak %b after DONE%s, inputs %b and %b", weight, leak,
+                    (fail === 1'b1) ? " with FAIL" : "", weight_cfg, leak_cfg));
     check(cal_rises == 1 && cal_rise_ns - release_ns <= RESET_CLOCKS * CLOCK_NS,
           $sformatf("CAL rose %0d times, %0.1f ns after release", cal_rises, cal_rise_ns - release_ns));
     check(done_rises == 1 && cal_falls == 1 && cal_fall_ns == done_rise_ns,
@@ -384,6 +421,9 @@ module alkif_cal_tb;
     #(HOLD_NS);
     check(held_changes == 0 && done === 1'b1,
           $sformatf("%0d output changes in the %0.0f ns after DONE", held_changes, HOLD_NS));
+    check(mode_search_errors == 0 && mode_done_errors == 0,
+          $sformatf("modes off their defaults at %0d clocks of the search, off the inputs at %0d after DONE",
+                    mode_search_errors, mode_done_errors));
   endtask
 
   //----------------------------------------------------------------------------
@@ -554,6 +594,35 @@ module alkif_cal_tb;
     judge_search(expected, 8000, {"model ", error_text(error_pct)});
   endtask
 
+  // After DONE the clock stops and the configuration changes, then reset
+  // comes with the clock still stopped
+  task automatic stopped_clock_case(input real error_pct);
+    logic [127:0] expected;
+    case_name = {"stopped clock ", error_text(error_pct)};
+    enter_reset();
+    set_error(error_pct);
+    expected = expected_outcomes();
+    release_reset(1'b0);
+    judge_search(expected, 8000, "model");
+
+    clock_running = 1'b0;
+    #(3.0 * CLOCK_NS);
+    for (int setting = 0; setting < 32; setting += 5) begin
+      weight_cfg = setting[1:0];
+      leak_cfg   = setting[4:2];
+      #1;
+      check(weight === weight_cfg && leak === leak_cfg,
+            $sformatf("clock stopped: weight %b leak %b 1 ns after inputs %b and %b", weight, leak, weight_cfg,
+                      leak_cfg));
+      #(7.0 * CLOCK_NS);
+    end
+
+    rst_n = 1'b0;
+    #1;
+    check_reset_values("reset with the clock stopped");
+    clock_running = 1'b1;
+  endtask
+
   //----------------------------------------------------------------------------
   // Run
   //----------------------------------------------------------------------------
@@ -597,6 +666,10 @@ module alkif_cal_tb;
     reset_case(-30.0, 30, 57.1,  0.0);
     reset_case(+5.0,  28, 400.0, 0.0);
     reset_case(-12.0, 9,  71.9,  3.0);
+
+    // Modes with the clock stopped after DONE
+    stopped_clock_case(+3.0);
+    stopped_clock_case(-30.0);
 
     $display("failures = %0d", failures);
     $display("checks = %0d", checks);

@@ -10,9 +10,11 @@
 .include ../spice/alkif_neuron.spice
 .include fixture.spice
 .include logic.spice
+.include config_default.spice
 
-xlogic spike rst_a fail_a done_a fsm_cal fsm_code5 fsm_code4 fsm_code3 fsm_code2 fsm_code1 fsm_code0
-+      calibration_logic
+xlogic spike rst_a cfg_w1 cfg_w0 cfg_l2 cfg_l1 cfg_l0 fail_a done_a fsm_cal
++      fsm_code5 fsm_code4 fsm_code3 fsm_code2 fsm_code1 fsm_code0
++      weight1_d weight0_d leak2_d leak1_d leak0_d calibration_logic
 
 * supplies and references (vddl feeds the bench logic and loads only)
 vdd    vdd   0 {vdd}

@@ -3,7 +3,7 @@
 *------------------------------------------------------------------------------
 * Each bench adds its supplies vdd and vddl, its reference vrefs and bias
 * sink ibias, its pixel sink ipix (node iin), and drives the logic-side
-* nodes cal_d and code5_d .. code0_d.
+* nodes cal_d, code5_d .. code0_d, weight1_d, weight0_d and leak2_d .. leak0_d.
 
 .param vref = 1.0
 .param ical = 2u
@@ -24,9 +24,15 @@ xbc3   code3_d 0 0 vddl vddl code3 sky130_fd_sc_hd__buf_2
 xbc2   code2_d 0 0 vddl vddl code2 sky130_fd_sc_hd__buf_2
 xbc1   code1_d 0 0 vddl vddl code1 sky130_fd_sc_hd__buf_2
 xbc0   code0_d 0 0 vddl vddl code0 sky130_fd_sc_hd__buf_2
+xbw1   weight1_d 0 0 vddl vddl weight1 sky130_fd_sc_hd__buf_2
+xbw0   weight0_d 0 0 vddl vddl weight0 sky130_fd_sc_hd__buf_2
+xbl2   leak2_d   0 0 vddl vddl leak2   sky130_fd_sc_hd__buf_2
+xbl1   leak1_d   0 0 vddl vddl leak1   sky130_fd_sc_hd__buf_2
+xbl0   leak0_d   0 0 vddl vddl leak0   sky130_fd_sc_hd__buf_2
 
 * neuron
-xdut   vdd 0 vref ibias iin ical cal code5 code4 code3 code2 code1 code0 spike alkif_neuron
+xdut   vdd 0 vref ibias iin ical cal code5 code4 code3 code2 code1 code0
++      weight1 weight0 leak2 leak1 leak0 spike alkif_neuron
 
 * spike load
 xload  spike 0 0 vddl vddl spike_b sky130_fd_sc_hd__inv_1

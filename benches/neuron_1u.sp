@@ -15,6 +15,16 @@ ibias  ibias 0 1u
 * pixel sink
 ipix   iin 0 1u
 
+.param weight_code = 1
+.param leak_code   = 0
+
+* modes
+vw1    weight1_d 0 {vdd * floor(weight_code / 2)}
+vw0    weight0_d 0 {vdd * (weight_code - 2 * floor(weight_code / 2))}
+vl2    leak2_d   0 {vdd * floor(leak_code / 4)}
+vl1    leak1_d   0 {vdd * (floor(leak_code / 2) - 2 * floor(leak_code / 4))}
+vl0    leak0_d   0 {vdd * (leak_code - 2 * floor(leak_code / 2))}
+
 * code 32
 vcal   cal_d   0 0
 vc5    code5_d 0 {vdd}

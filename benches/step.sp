@@ -9,8 +9,11 @@
 .include ../spice/alkif_neuron.spice
 .include fixture.spice
 .include logic.spice
+.include config_default.spice
 
-xlogic spike rst_a fail_a done_a cal_d code5_d code4_d code3_d code2_d code1_d code0_d calibration_logic
+xlogic spike rst_a cfg_w1 cfg_w0 cfg_l2 cfg_l1 cfg_l0 fail_a done_a cal_d
++      code5_d code4_d code3_d code2_d code1_d code0_d
++      weight1_d weight0_d leak2_d leak1_d leak0_d calibration_logic
 
 * supplies and references (vddl feeds the bench logic and loads only)
 vdd    vdd   0 {vdd}

@@ -5,6 +5,7 @@ ALKIF VMEM node capacitance
 
 .include ../spice/alkif_neuron.spice
 .include fixture.spice
+.include modes_default.spice
 
 * supplies and references (vddl feeds the bench logic and loads only)
 vdd    vdd   0 {vdd}

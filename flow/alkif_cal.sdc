@@ -22,7 +22,7 @@ set_clock_uncertainty -hold  0.05 [all_clocks]
 # Ports
 #------------------------------------------------------------------------------
 
-set outputs [get_ports {code[*] cal done fail}]
+set outputs [get_ports {code[*] cal done fail weight[*] leak[*]}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__buf_4 -pin X [all_inputs]
 set_load 0.01 $outputs
@@ -36,6 +36,10 @@ set_output_delay -clock clk -min 0.0 $outputs
 set_input_delay 0.0 [get_ports rst_n]
 set_max_delay 5.0 -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
+
+# weight_cfg and leak_cfg are static configuration, written with the clock
+# running or stopped, and reach weight and leak through the select alone.
+set_false_path -from [get_ports {weight_cfg[*] leak_cfg[*]}]
 
 #------------------------------------------------------------------------------
 # Derates

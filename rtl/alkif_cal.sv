@@ -9,10 +9,14 @@ module alkif_cal #(
   input  logic       clk,
   input  logic       rst_n,
   input  logic       spike,
+  input  logic [1:0] weight_cfg,
+  input  logic [2:0] leak_cfg,
   output logic [5:0] code,
   output logic       cal,
   output logic       done,
-  output logic       fail
+  output logic       fail,
+  output logic [1:0] weight,
+  output logic [2:0] leak
 );
 
   //----------------------------------------------------------------------------
@@ -169,5 +173,19 @@ module alkif_cal #(
       endcase
     end
   end
+
+  //----------------------------------------------------------------------------
+  // Modes
+  //----------------------------------------------------------------------------
+
+  // Calibration runs at weight 1 with the leak off. After DONE the
+  // configuration passes straight through, not through a register, because
+  // the clock is stopped once DONE rises and a later change must still reach
+  // the synapse and the leak.
+  localparam logic [1:0] WEIGHT_UNIT = 2'b01;
+  localparam logic [2:0] LEAK_OFF    = 3'b000;
+
+  assign weight = done ? weight_cfg : WEIGHT_UNIT;
+  assign leak   = done ? leak_cfg   : LEAK_OFF;
 
 endmodule

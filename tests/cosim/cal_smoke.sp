@@ -12,7 +12,8 @@ ALKIF calibration logic smoke test
 
 .model cal_logic d_cosim simulation="build/cosim/alkif_cal_cosim.so" delay=300p
 
-acal [spike rst_n clk] [fail done cal code5 code4 code3 code2 code1 code0] cal_logic
+acal [cfg_l2 cfg_l1 cfg_l0 cfg_w1 cfg_w0 spike rst_n clk]
++    [leak2 leak1 leak0 weight1 weight0 fail done cal code5 code4 code3 code2 code1 code0] cal_logic
 
 *------------------------------------------------------------------------------
 * Bridges
@@ -27,6 +28,11 @@ aspike [spike_a] [spike] bridge_in
 
 aout [fail done cal] [fail_a done_a cal_a] bridge_out
 abit [code5 code4 code3 code2 code1 code0] [c5 c4 c3 c2 c1 c0] bridge_bit
+amode [weight1 weight0 leak2 leak1 leak0] [w1 w0 l2 l1 l0] bridge_bit
+
+* weight 2 and the leak at 70 nA asked for, which reach w1 .. l0 at DONE
+vcfg_high cfg_high 0 {vdd}
+acfg [cfg_high cfg_high cfg_high cfg_high cfg_high] [cfg_w1 cfg_w0 cfg_l2 cfg_l1 cfg_l0] bridge_in
 
 *------------------------------------------------------------------------------
 * Clock
@@ -75,14 +81,16 @@ aone cmp NULL NULL spike_a spike_pulse
 .control
 set noaskquit
 
-save done_a fail_a cal_a c5 c4 c3 c2 c1 c0 mem
+save done_a fail_a cal_a c5 c4 c3 c2 c1 c0 w1 w0 l2 l1 l0 mem
 tran 1n 20u
 meas tran done_us when v(done_a)=0.9 rise=1
+meas tran weight_during find v(w1) at=5u
 let done_us     = done_us * 1e6
 let last        = length(time) - 1
 let final_code  = 32*c5[last] + 16*c4[last] + 8*c3[last] + 4*c2[last] + 2*c1[last] + c0[last]
 let final_fail  = fail_a[last] / 1.8
-print done_us final_code final_fail
+let final_modes = 16*w1[last] + 8*w0[last] + 4*l2[last] + 2*l1[last] + l0[last]
+print done_us final_code final_fail weight_during final_modes
 rusage totaltime accept
 
 alterparam ineuron = 0
