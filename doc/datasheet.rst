@@ -89,6 +89,12 @@ The analog top level alkif_neuron has the pins below.
    * - CODE5 to CODE0
      - input
      - trim code, CODE5 the MSB
+   * - WEIGHT1, WEIGHT0
+     - input
+     - synaptic weight w = (WEIGHT + 1) / 2, so 0.5, 1, 1.5 or 2 (section 5)
+   * - LEAK2 to LEAK0
+     - input
+     - membrane leak of LEAK * 10 nA, 0 to 70 nA, LEAK2 the MSB (section 5)
    * - SPIKE
      - output
      - one pulse of about 1.3 ns a period, full swing
@@ -123,6 +129,18 @@ The calibration logic alkif_cal has the ports below.
    * - fail
      - output
      - high with done when calibration failed (section 5)
+   * - weight_cfg[1:0]
+     - input
+     - synaptic weight asked for, static
+   * - leak_cfg[2:0]
+     - input
+     - leak asked for, static
+   * - weight[1:0]
+     - output
+     - to WEIGHT1 and WEIGHT0; 01 until done rises, then weight_cfg
+   * - leak[2:0]
+     - output
+     - to LEAK2 to LEAK0; 000 until done rises, then leak_cfg
 
 3. Operating conditions
 =======================
