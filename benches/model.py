@@ -5,7 +5,8 @@
 """Takes every term of the model's period equation from block decks at the
 corner in $SIGNOFF_HEADER, on the cells of $SIGNOFF_NETLIST, writes them to
 $SIGNOFF_DIR/parameters.txt, and runs the model in Icarus against the whole
-transistor neuron at 1 uA and code 32.
+transistor neuron at 1 uA and code 32, at weight 1 with the leak off and at
+WEIGHT 11 with LEAK 111.
 """
 
 import os
@@ -29,6 +30,10 @@ NGSPICE_ERROR = re.compile(r"^(Error|ERROR)\b|[Ee]rror on line|Simulation interr
 DELAY_CURRENTS = (30e-9, 100e-9, 300e-9, 1e-6, 2e-6, 5e-6, 10e-6)
 RESET_CURRENT  = 2e-6           # run of firing.sp that gives V_0 and t_reset
 AGREE_PCT      = 0.5            # successive periods of the transistor run
+
+# Leak rows: fine where the sinks leave triode, coarse above
+LEAK_POINTS = [round(0.005 * step, 3) for step in range(31)] + [round(0.175 + 0.025 * step, 3) for step in range(20)]
+MODES       = {"weight_code": 3, "leak_code": 7}
 
 MODEL_SOURCES = ("model/model_tb.sv", "model/alkif_neuron_model.sv", "rtl/alkif_cal.sv")
 
@@ -121,9 +126,22 @@ def membrane(base, header, netlist, gains):
     return mp.membrane_capacitance(mp.interpolate(gains, current), current, found["ramp_s"], found["ramp_dv_v"])
 
 
-def neuron_rate(base, header, netlist):
-    folder = base / "neuron_1u"
-    run(folder, deck("neuron_1u.sp", header, netlist))
+def weights(base, header, netlist):
+    names = {0: "ratio_05_pct", 2: "ratio_15_pct", 3: "ratio_20_pct"}
+    found = mp.read_figures(run(base / "synapse_weight", deck("synapse_weight.sp", header, netlist)),
+                            list(names.values()))
+    return mp.weight_ratios({code: found[name] for code, name in names.items()})
+
+
+def leaks(base, header, netlist):
+    folder = base / "leak"
+    run(folder, deck("leak.sp", header, netlist))
+    return mp.leak_table(folder / "leak_iv.txt", LEAK_POINTS)
+
+
+def neuron_rate(base, header, netlist, name="neuron_1u", params=None):
+    folder = base / name
+    run(folder, deck("neuron_1u.sp", header, netlist, params=params))
     path = folder / "neuron_1u.txt"
     table = sr.read_table(path)
     edges = sr.rising_edges(table["time"], sr.column(table, "v(spike)", path))
@@ -147,7 +165,7 @@ def run_model(base):
             result = subprocess.run(command, cwd=base, stdout=handle, stderr=subprocess.STDOUT)
             if result.returncode:
                 raise BenchError(f"{command[0]} failed, see {log}")
-    found = mp.read_figures(log, ["rate_1u_hz", "code_trimmed", "cal_fail"])
+    found = mp.read_figures(log, ["rate_1u_hz", "rate_1u_modes_hz", "code_trimmed", "cal_fail"])
     code, _ = mp.read_transfer(base / "model_transfer.txt")
     if code != found["code_trimmed"]:
         raise BenchError(f"the transfer table holds code {code}, the model printed {found['code_trimmed']:g}")
@@ -177,18 +195,22 @@ def main():
         mid_ramp = (trip + v_0) / 2
         gains = synapse(base, header, netlist, mid_ramp)
         c_m = membrane(base, header, netlist, gains)
+        ratios = weights(base, header, netlist)
+        leak_rows = leaks(base, header, netlist)
 
         notes = [
             f"Written by benches/model.py at {corner} ({conditions}).",
             *netlist_origin(netlist),
             "C_m from the neuron's VMEM ramp at 2 uA, 0.1 to 0.4 V, over the synapse gain there.",
-            f"Synapse gain with OUT at mid-ramp, {mid_ramp:.4f} V.",
+            f"Synapse gain with OUT at mid-ramp, {mid_ramp:.4f} V; weight ratios at 1 uA with OUT at 0.35 V.",
         ]
-        text = mp.parameters_text(f"parameters_{corner}.txt", notes, c_m, v_os, v_0, t_reset, gains, delays, levels)
+        text = mp.parameters_text(f"parameters_{corner}.txt", notes, c_m, v_os, v_0, t_reset, gains, delays, levels,
+                                  ratios, leak_rows)
         (base / "parameters.txt").write_text(text)
 
         model = run_model(base)
         rate_neuron = neuron_rate(base, header, netlist)
+        rate_neuron_modes = neuron_rate(base, header, netlist, "neuron_1u_modes", MODES)
     except (BenchError, mp.MeasurementError, mirror_error.MeasurementError, sr.MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -197,6 +219,12 @@ def main():
         "error_1u_pct":       (model["rate_1u_hz"] / rate_neuron - 1) * 100,
         "rate_1u_model_mhz":  model["rate_1u_hz"] * 1e-6,
         "rate_1u_neuron_mhz": rate_neuron * 1e-6,
+        "error_1u_modes_pct":       (model["rate_1u_modes_hz"] / rate_neuron_modes - 1) * 100,
+        "rate_1u_modes_model_mhz":  model["rate_1u_modes_hz"] * 1e-6,
+        "rate_1u_modes_neuron_mhz": rate_neuron_modes * 1e-6,
+        "weight_05":          ratios[0] / 0.5,
+        "weight_20":          ratios[3] / 2.0,
+        "leak_7_300mv_na":    dict(leak_rows[7])[0.3] * 1e9,
         "c_m_pf":             c_m * 1e12,
         "gain_100n":          mp.interpolate(gains, 100e-9),
         "gain_1u":            mp.interpolate(gains, 1e-6),

@@ -93,6 +93,58 @@ def interpolate(table, current):
 
 
 #------------------------------------------------------------------------------
+# Weight and leak
+#------------------------------------------------------------------------------
+
+WEIGHTS = 4
+LEAKS   = 8
+
+
+def weight_ratios(errors_pct):
+    """[ratio] of the output at each WEIGHT over the output at weight 1,
+    from the weight bench's f(w) / (w f(1)) - 1 at WEIGHT 00, 10 and 11."""
+    if sorted(errors_pct) != [0, 2, 3]:
+        raise MeasurementError(f"weight errors for WEIGHT {sorted(errors_pct)}, not 0, 2 and 3")
+    ratios = [1.0] * WEIGHTS
+    for code, error in errors_pct.items():
+        if not -50 < error < 50:
+            raise MeasurementError(f"WEIGHT {code} is {error:g} % off its weight, so a slice is missing")
+        ratios[code] = (code + 1) / 2 * (1 + error / 100)
+    return ratios
+
+
+def leak_table(path, points):
+    """{LEAK: [(VMEM, current in A)]} at the VMEM points given, from the leak
+    bench's table of VMEM (V) against the current of each code (nA)."""
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise MeasurementError(f"cannot read {path}: {error.strerror}") from None
+    names = ["vmem_v"] + [f"code{code}_na" for code in range(LEAKS)]
+    if not lines or lines[0] != names:
+        raise MeasurementError(f"{path}: the header is not {' '.join(names)}")
+    rows = []
+    for number, words in enumerate(lines[1:], start=2):
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number in {' '.join(words)!r}") from None
+        if len(row) != len(names) or not all(math.isfinite(value) for value in row):
+            raise MeasurementError(f"{path}:{number}: bad row")
+        rows.append(row)
+
+    table = {code: [] for code in range(LEAKS)}
+    for point in points:
+        near = [row for row in rows if abs(row[0] - point) < 1e-6]
+        if len(near) != 1:
+            raise MeasurementError(f"{path}: {len(near)} rows at VMEM {point:g} V")
+        for code in range(LEAKS):
+            table[code].append((point, near[0][code + 1] * 1e-9))
+    return table
+
+
+#------------------------------------------------------------------------------
 # Membrane
 #------------------------------------------------------------------------------
 
@@ -110,7 +162,7 @@ def membrane_capacitance(gain, current_a, ramp_s, step_v):
 # Parameter file
 #------------------------------------------------------------------------------
 
-def parameters_text(name, notes, c_m, v_os, v_0, t_reset, gains, delays, thresholds):
+def parameters_text(name, notes, c_m, v_os, v_0, t_reset, gains, delays, thresholds, weights, leaks):
     """The model's parameter file, with its banner naming it and notes below."""
     if len(thresholds) != CODES:
         raise MeasurementError(f"{len(thresholds)} thresholds, not {CODES}")
@@ -121,7 +173,12 @@ def parameters_text(name, notes, c_m, v_os, v_0, t_reset, gains, delays, thresho
     lines += ["", f"c_m     {c_m:.6e}", f"v_os    {v_os:.6e}", f"v_0     {v_0:.6e}", f"t_reset {t_reset:.6e}", ""]
     lines += ["# synapse gain at mid-ramp", *(f"gain  {current:.4e} {gain:.6f}" for current, gain in gains), ""]
     lines += ["# crossing to end of reset, s", *(f"delay {current:.4e} {delay:.6e}" for current, delay in delays), ""]
-    lines += ["# DAC output, V", *(f"vth {code:2d} {level:.6f}" for code, level in enumerate(thresholds))]
+    lines += ["# DAC output, V", *(f"vth {code:2d} {level:.6f}" for code, level in enumerate(thresholds)), ""]
+    lines += ["# output at each WEIGHT over weight 1", *(f"weight {code} {ratio:.6f}" for code, ratio in enumerate(weights)),
+              ""]
+    lines += ["# leak current against VMEM, V and A"]
+    for code in range(LEAKS):
+        lines += [f"leak {code} {vmem:.4f} {current:.6e}" for vmem, current in leaks[code]]
     return "\n".join(lines) + "\n"
 
 
@@ -129,7 +186,8 @@ def parameters_text(name, notes, c_m, v_os, v_0, t_reset, gains, delays, thresho
 # Model transfer curve
 #------------------------------------------------------------------------------
 
-TRANSFER_COLUMNS = ("current_a", "rate_code32_hz", "rate_trimmed_hz")
+TRANSFER_COLUMNS = ("current_a", "rate_code32_hz", "rate_trimmed_hz", "rate_weight0_hz", "rate_weight2_hz",
+                    "rate_weight3_hz", "rate_leak7_hz")
 CODE_LINE = re.compile(r"^#\s*code_trimmed\s*=\s*(\d+)\s*$")
 
 
@@ -154,7 +212,9 @@ def read_transfer(path, least_points=25):
             row = tuple(float(word) for word in line.split())
         except ValueError:
             raise MeasurementError(f"{path}: not a number in {line!r}") from None
-        if len(row) != 3 or not all(math.isfinite(value) and value > 0 for value in row):
+        # The leak column is zero below the leak, where the model never fires
+        if (len(row) != len(TRANSFER_COLUMNS) or not all(math.isfinite(value) and value >= 0 for value in row)
+                or not all(value > 0 for value in row[:6])):
             raise MeasurementError(f"{path}: bad row {line!r}")
         rows.append(row)
     if len(rows) < least_points:

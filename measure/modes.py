@@ -30,6 +30,7 @@ from measure.startup import ended_with_fail
 CONFIG_LINES = ["v(cfg_w1)", "v(cfg_w0)", "v(cfg_l2)", "v(cfg_l1)", "v(cfg_l0)"]
 MODE_LINES   = ["v(weight1_d)", "v(weight0_d)", "v(leak2_d)", "v(leak1_d)", "v(leak0_d)"]
 LEAK_UNIT_A  = 10e-9
+EDGE_S       = 0.2e-6         # longest edge of a mode line
 
 # A level this slow gets two periods from its second spike on, because the
 # three-spike lead of the conversion bench would take 60 us more
@@ -50,24 +51,40 @@ def expected_rate(level, weight_code, leak_code):
     return (weight_of(weight_code) * level - leak_code * LEAK_UNIT_A) * sr.GAIN_HZ_PER_A
 
 
-def bits(table, path, names, index, high):
-    """The number that the bridged lines give at row index, MSB first."""
+def bits(columns, index, high):
+    """The number that the lines give at row index, MSB first; None while
+    one of them is between levels."""
     value = 0
-    for name in names:
-        level = sr.column(table, name, path)[index] / high
+    for values in columns:
+        level = values[index] / high
         if 0.1 < level < 0.9:
-            raise sr.MeasurementError(f"{path}: {name} is between levels at {table['time'][index]:.4g} s")
+            return None
         value = 2 * value + (level >= 0.9)
     return value
 
 
 def mode_codes(table, path, lines):
-    """[(WEIGHT, LEAK)] of every row, read from the five lines given."""
-    high = max(max(sr.column(table, name, path)) for name in lines)
+    """[(WEIGHT, LEAK)] of every row, read from the five lines given; None
+    on the rows of an edge. A line between levels for longer than an edge
+    fails."""
+    columns = [sr.column(table, name, path) for name in lines]
+    high = max(max(values) for values in columns)
     if high < 0.5:
         raise sr.MeasurementError(f"{path}: none of {', '.join(lines)} is ever high")
-    return [(bits(table, path, lines[:2], index, high), bits(table, path, lines[2:], index, high))
-            for index in range(len(table["time"]))]
+    codes, since = [], None
+    for index, time in enumerate(table["time"]):
+        weight, leak = bits(columns[:2], index, high), bits(columns[2:], index, high)
+        if weight is None or leak is None:
+            since = time if since is None else since
+            if time - since > EDGE_S:
+                raise sr.MeasurementError(f"{path}: a mode line is between levels from {since:.4g} s to {time:.4g} s")
+            codes.append(None)
+        else:
+            since = None
+            codes.append((weight, leak))
+    if codes[0] is None or codes[-1] is None:
+        raise sr.MeasurementError(f"{path}: a mode line starts or ends between levels")
+    return codes
 
 
 #------------------------------------------------------------------------------
@@ -90,7 +107,7 @@ def mode_levels(table, path, start, lines):
             if index is not None and codes[index] == codes[piece_start]:
                 continue
             piece_end = rows[position - 1]
-            if times[piece_end] - times[piece_start] >= MIN_LEVEL_S:
+            if codes[piece_start] is not None and times[piece_end] - times[piece_start] >= MIN_LEVEL_S:
                 found.append((times[piece_start], times[piece_end], current) + codes[piece_start])
             piece_start = index
     if not found:

@@ -239,7 +239,6 @@ module alkif_neuron_model #(
              $sformatf("LEAK %s is not 0 to %0d", first_word, LEAKS - 1));
         vmem_value = number(second_word, where);
         value      = number(third_word, where);
-        need(value >= 0.0, where, "the leak current must not be negative");
         need(leak_rows[index] < ROWS, where, $sformatf("more than %0d rows for leak %0d", ROWS, index));
         need(leak_rows[index] == 0 || vmem_value > leak_vmem[index][leak_rows[index] - 1], where,
              "leak rows must rise in VMEM");

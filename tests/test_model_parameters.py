@@ -100,9 +100,13 @@ def test_swapped_ramp_edges_fail():
 # Parameter file and transfer table
 #------------------------------------------------------------------------------
 
+LEAKS = {code: [(0.0, 0.0), (0.65, code * 1e-8)] for code in range(8)}
+
+
 def parameters(thresholds):
     return mp.parameters_text("parameters_tt.txt", ["Written at tt."], 2e-12, -1e-3, -5e-3, 1.3e-9,
-                              [(30e-9, 1.0), (10e-6, 1.0)], [(30e-9, 6e-9), (10e-6, 5e-9)], thresholds)
+                              [(30e-9, 1.0), (10e-6, 1.0)], [(30e-9, 6e-9), (10e-6, 5e-9)], thresholds,
+                              [0.5, 1.0, 1.5, 2.0], LEAKS)
 
 
 def test_parameter_file_holds_every_entry():
@@ -113,6 +117,9 @@ def test_parameter_file_holds_every_entry():
     assert "vth 63 0.621094" in lines
     assert sum(line.startswith("gain ") for line in lines) == 2
     assert sum(line.startswith("delay ") for line in lines) == 2
+    assert "weight 3 2.000000" in lines
+    assert "leak 7 0.6500 7.000000e-08" in lines
+    assert sum(line.startswith("leak ") for line in lines) == 16
 
 
 def test_non_monotonic_thresholds_fail():
@@ -125,9 +132,11 @@ def test_non_monotonic_thresholds_fail():
 
 
 def transfer_text(points=25, code=21):
-    rows = [f"{1e-7 * (1 + point):.6e} {1e5 * (1 + point):.9e} {1.1e5 * (1 + point):.9e}" for point in range(points)]
+    rows = [f"{1e-7 * (1 + point):.6e} {1e5 * (1 + point):.9e} {1.1e5 * (1 + point):.9e} {0.55e5 * (1 + point):.9e} "
+            f"{1.65e5 * (1 + point):.9e} {2.2e5 * (1 + point):.9e} {max(0, 1.1e5 * (1 + point) - 7e4):.9e}"
+            for point in range(points)]
     return "\n".join(["# ALKIF model transfer", f"# code_trimmed = {code}",
-                      "current_a rate_code32_hz rate_trimmed_hz", *rows]) + "\n"
+                      " ".join(mp.TRANSFER_COLUMNS), *rows]) + "\n"
 
 
 def test_transfer_table_is_read(tmp_path):
@@ -136,7 +145,7 @@ def test_transfer_table_is_read(tmp_path):
     code, rows = mp.read_transfer(path)
     assert code == 21
     assert len(rows) == 25
-    assert rows[0] == (1e-7, 1e5, 1.1e5)
+    assert rows[0] == (1e-7, 1e5, 1.1e5, 0.55e5, 1.65e5, 2.2e5, 4e4)
 
 
 def test_short_or_garbled_transfer_table_fails(tmp_path):
@@ -150,3 +159,57 @@ def test_short_or_garbled_transfer_table_fails(tmp_path):
     path.write_text(transfer_text().replace("# code_trimmed = 21\n", ""))
     with pytest.raises(mp.MeasurementError, match="trimmed code"):
         mp.read_transfer(path)
+    path.write_text(transfer_text().replace(" rate_leak7_hz", ""))
+    with pytest.raises(mp.MeasurementError, match="header"):
+        mp.read_transfer(path)
+    # a weight column at zero is a model that stopped firing
+    path.write_text(transfer_text().replace(f" {0.55e5:.9e} ", f" {0.0:.9e} "))
+    with pytest.raises(mp.MeasurementError, match="bad row"):
+        mp.read_transfer(path)
+
+
+#------------------------------------------------------------------------------
+# Weight and leak
+#------------------------------------------------------------------------------
+
+def test_weight_ratios_from_the_ratio_errors():
+    ratios = mp.weight_ratios({0: 1.0, 2: -2.0, 3: 0.5})
+    assert ratios == pytest.approx([0.505, 1.0, 1.47, 2.01])
+    # the same errors in another order give the same ratios
+    assert mp.weight_ratios({3: 0.5, 0: 1.0, 2: -2.0}) == pytest.approx(ratios)
+
+
+def test_weight_ratio_of_a_missing_slice_fails():
+    with pytest.raises(mp.MeasurementError, match="slice is missing"):
+        mp.weight_ratios({0: 0.2, 2: -0.1, 3: -50.0})
+    with pytest.raises(mp.MeasurementError, match="not 0, 2 and 3"):
+        mp.weight_ratios({0: 0.2, 2: -0.1})
+
+
+def leak_iv_text(rows=((0.0, 0.0), (0.1, 0.8), (0.2, 1.0))):
+    header = "vmem_v " + " ".join(f"code{code}_na" for code in range(8))
+    body = [f"{vmem:.6e} " + " ".join(f"{code * 10 * share:.6e}" for code in range(8)) for vmem, share in rows]
+    return "\n".join([header, *body]) + "\n"
+
+
+def test_leak_table_at_chosen_points(tmp_path):
+    path = tmp_path / "leak_iv.txt"
+    path.write_text(leak_iv_text())
+    table = mp.leak_table(path, [0.0, 0.2])
+    assert [vmem for vmem, _ in table[7]] == [0.0, 0.2]
+    assert [current for _, current in table[7]] == pytest.approx([0.0, 70e-9])
+    assert [current for _, current in table[1]] == pytest.approx([0.0, 10e-9])
+    with pytest.raises(mp.MeasurementError, match="0 rows at VMEM 0.3 V"):
+        mp.leak_table(path, [0.0, 0.3])
+
+
+def test_garbled_leak_table_fails(tmp_path):
+    path = tmp_path / "leak_iv.txt"
+    path.write_text(leak_iv_text().replace("code7_na", "code8_na"))
+    with pytest.raises(mp.MeasurementError, match="header"):
+        mp.leak_table(path, [0.0])
+    path.write_text(leak_iv_text().replace("1.000000e-01 ", "1.0z0000e-01 "))
+    with pytest.raises(mp.MeasurementError, match="not a number"):
+        mp.leak_table(path, [0.0])
+    with pytest.raises(mp.MeasurementError, match="cannot read"):
+        mp.leak_table(tmp_path / "missing.txt", [0.0])

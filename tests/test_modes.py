@@ -125,6 +125,13 @@ def test_effective_leak_worst_from_leak_seven():
     assert values["effective_error_pct"] == pytest.approx(15.0, abs=1e-2)
 
 
+def test_slow_edge_is_passed_over_and_a_hung_line_fails():
+    # a 100 ns edge at 7 us splits the levels without an error
+    assert modes.leak(MODES / "leak_rate_slow_edge")["leak_1_na"] == pytest.approx(12.0, abs=1e-3)
+    with pytest.raises(MeasurementError, match="between levels from 1.01e-05 s"):
+        modes.leak(MODES / "leak_rate_stuck")
+
+
 def test_leak_threshold_counts_spikes_after_settling():
     assert modes.threshold(MODES / "leak_threshold") == pytest.approx(
         {"spikes": 0, "vmem_max_mv": 62.0, "margin_mv": 438.0})

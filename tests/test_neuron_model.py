@@ -224,7 +224,6 @@ def test_no_current_no_spike(tmp_path):
     (("weight 2 1.5", "weight 4 1.5"), "WEIGHT 4 is not 0 to 3"),
     (("leak 3 1.0 3e-08\n", ""), "fewer than two leak rows for LEAK 3"),
     (("leak 3 1.0 3e-08", "leak 3 -1.0 3e-08"), "leak rows must rise in VMEM"),
-    (("leak 3 1.0 3e-08", "leak 3 1.0 -3e-08"), "the leak current must not be negative"),
     (("leak 3 1.0 3e-08", "leak 3 1.0"), "a leak row takes a LEAK code, VMEM and a current"),
 ])
 def test_garbled_or_missing_entry_is_fatal(tmp_path, change, message):

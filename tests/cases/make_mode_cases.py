@@ -106,7 +106,7 @@ mode_calibration("mode_calibration_unit", error_pct=-2.0, config=(1, 0))
 # leak_rate: 1 uA at weight 1 with LEAK 0, 1 and 7
 #------------------------------------------------------------------------------
 
-def leak_rate(name, leak_1_na, leak_7_na):
+def leak_rate(name, leak_1_na, leak_7_na, slow_edge=False, stuck=False):
     stop = 21e-6
     off = 1e6 * 0.99
     pieces = [(0.0, 7e-6, 0, 0.0), (7e-6, 14e-6, 1, leak_1_na), (14e-6, stop, 7, leak_7_na)]
@@ -115,11 +115,19 @@ def leak_rate(name, leak_1_na, leak_7_na):
         times += spikes(begin, end, off * (1 - effective_na * 1e-9 / 1e-6))
     columns = {"v(spike)": pulses(times), "i(vpix)": [(0.0, 1e-6), (stop, 1e-6)]}
     columns.update(mode_columns(LINES, [(begin, 1, leak) for begin, _, leak, _ in pieces]))
+    if slow_edge:
+        # LEAK0 rises through 100 ns, as the bench's source does
+        columns["v(leak0_d)"] = [(0.0, 0.0), (7e-6, 0.0), (7.1e-6, HIGH)]
+    if stuck:
+        # and then hangs at mid-rail for 0.9 us
+        columns["v(leak0_d)"] += [(10e-6, HIGH), (10.1e-6, HIGH / 2), (11e-6, HIGH / 2), (11.1e-6, HIGH)]
     write(HERE / name / "leak_rate.txt", columns, stop, digits=12)
 
 
 leak_rate("leak_rate", leak_1_na=12.0, leak_7_na=63.0)
 leak_rate("leak_rate_seven_worst", leak_1_na=9.5, leak_7_na=80.5)
+leak_rate("leak_rate_slow_edge", leak_1_na=12.0, leak_7_na=63.0, slow_edge=True)
+leak_rate("leak_rate_stuck", leak_1_na=12.0, leak_7_na=63.0, slow_edge=True, stuck=True)
 
 
 #------------------------------------------------------------------------------
