@@ -82,14 +82,23 @@ def row_values(run):
 # Plots
 #------------------------------------------------------------------------------
 
+# Model transfer columns of the modes, at tt: column, label, line style
+MODE_CURVES = ((3, "w = 0.5", ":"), (4, "w = 1.5", "-."), (5, "w = 2", "--"), (6, "w = 1, LEAK = 7", (0, (1, 3))))
+
+
 def transfer(run, out):
     values = row_values(run)
     figure, (rate_axes, error_axes) = plt.subplots(2, 1, figsize=(6.4, 6.0), sharex=True)
     for corner in CORNERS:
-        rows = numbers(Path(run) / "spec" / "model" / corner / "model_transfer.txt", 3)
+        rows = numbers(Path(run) / "spec" / "model" / corner / "model_transfer.txt", 7)
         currents = [row[0] for row in rows]
         trimmed = [row[2] for row in rows]
         rate_axes.loglog(currents, [rate / 1e6 for rate in trimmed], color=COLOURS[corner], label=f"model, {corner}")
+        if corner == "tt":
+            for index, label, style in MODE_CURVES:
+                firing = [(current, row[index]) for current, row in zip(currents, rows) if row[index] > 0]
+                rate_axes.loglog([point[0] for point in firing], [point[1] / 1e6 for point in firing],
+                                 linestyle=style, color="black", linewidth=0.9, label=f"model, tt, {label}")
         error_axes.semilogx(currents, [(rate / (current * 1e12) - 1) * 100 for current, rate in zip(currents, trimmed)],
                             color=COLOURS[corner])
         for row, current in POINTS.items():
