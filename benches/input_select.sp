@@ -4,7 +4,7 @@ ALKIF input select bench
 *------------------------------------------------------------------------------
 
 xdut   vdd 0 iin ical cal in input_select
-xsyn   vdd 0 syn out synapse
+xsyn   vdd 0 syn out weight1 weight0 synapse
 
 *------------------------------------------------------------------------------
 * Supply, synapse load and membrane stand-in
@@ -13,6 +13,12 @@ xsyn   vdd 0 syn out synapse
 vdd    vdd  0   {vdd}
 vsyn   syn  in  0
 vout   out  0   0.35
+
+* weight 01 from a logic buffer
+vweight1 weight1_drive 0 0
+rweight1 weight1_drive weight1 1k
+vweight0 weight0_drive 0 {vdd}
+rweight0 weight0_drive weight0 1k
 
 *------------------------------------------------------------------------------
 * Pixel and calibration sinks on their lines

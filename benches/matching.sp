@@ -5,7 +5,13 @@
 
 .param mc_mm_switch=1
 
-xdut vdd 0 in out synapse
+xdut vdd 0 in out weight1 weight0 synapse
+
+* weight 01 from a logic buffer
+vweight1 weight1_drive 0 0
+rweight1 weight1_drive weight1 1k
+vweight0 weight0_drive 0 {vdd}
+rweight0 weight0_drive weight0 1k
 
 * supply and membrane stand-in
 vsupply supply 0 {vdd}

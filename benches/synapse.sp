@@ -3,7 +3,13 @@
 * synapse.sp   mirror error, gain flatness and headroom
 *------------------------------------------------------------------------------
 
-xdut vdd 0 in out synapse
+xdut vdd 0 in out weight1 weight0 synapse
+
+* weight 01 from a logic buffer
+vweight1 weight1_drive 0 0
+rweight1 weight1_drive weight1 1k
+vweight0 weight0_drive 0 {vdd}
+rweight0 weight0_drive weight0 1k
 
 * supply and membrane stand-in
 vsupply supply 0 {vdd}
@@ -46,10 +52,10 @@ foreach level 0 0.35 0.65 0.7
     let i_in     = i(vsense)
     let i_out    = i(vout)
     let v_in     = v(in)
-    let v_vdd    = v(vdd)
+    let v_source = v(xdut.source1)
     let v_drain1 = v(xdut.drain1)
-    let v_drain2 = v(xdut.drain2)
-    wrdata synapse_dc.txt v_out i_in i_out v_in v_vdd v_drain1 v_drain2
+    let v_drain2 = v(xdut.drain2_0)
+    wrdata synapse_dc.txt v_out i_in i_out v_in v_source v_drain1 v_drain2
   end
 end
 

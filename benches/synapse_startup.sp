@@ -3,12 +3,17 @@
 * synapse_startup.sp   mirror output settling after a supply ramp
 *------------------------------------------------------------------------------
 
-xdut vdd 0 in out synapse
+xdut vdd 0 in out weight1 weight0 synapse
 
 * supply ramp and membrane stand-in
 vsupply supply 0 pwl(0 0 1u {vdd})
 rsupply supply vdd 10
 vout    out    0 0.35
+
+* weight 01 from a logic buffer on the same supply
+vweight1 weight1_drive 0 0
+rweight1 weight1_drive weight1 1k
+rweight0 supply weight0 1k
 
 * The pixel shares the supply, so its current ramps with it.
 vsense  in     column 0

@@ -5,41 +5,70 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc core.tcl
 
 #==============================================================================
-# Synapse: mirror, cascodes and bias device
+# Synapse: headers, mirror, cascodes, bias device and slice decoder
 #==============================================================================
 
 #------------------------------------------------------------------------------
 # Floor plan (um)
 #------------------------------------------------------------------------------
 
-# Mirror units abut on their guard rings, so the pitch is the ring's.
+# Units of one row abut on their guard rings, so each pitch is the ring's.
 set synapse_mirror_pitch_x  13.43
 set synapse_mirror_pitch_y  7.66
-set synapse_cascode_pitch_x 10.3
-set synapse_cascode_y       20.6
-set synapse_axis_x          33.575  ;# centre of the six mirror columns
-set synapse_bias_x          68.5    ;# right of the cascode row's ring
+set synapse_cascode_pitch_x 3.72
+set synapse_header_pitch_x  2.72
+set synapse_logic_pitch_x   1.58
+set synapse_axis_x          47.005  ;# centre of the eight mirror columns
+set synapse_cascode_y       17.5
+set synapse_header_y        -10.26  ;# rings 0.6 um below the mirror's
+set synapse_bias_x          16.9    ;# left of the cascode row's ring
+set synapse_logic_x         80.0
+set synapse_logic_p_y       -22.0
+set synapse_logic_n_y       -28.1
 
-# mirror rows, left to right, A = MP1 and B = MP2
+# Input units I, slice units 0 to 3; every group is centred on the axis.
 set synapse_mirror_rows {
-    {DUMMY_M0L MP1A MP2A MP2B MP1B DUMMY_M0R}
-    {DUMMY_M1L MP2C MP1C MP1D MP2D DUMMY_M1R}
+    {DUMMY_M0L MP2_2A MP2_0A MP1A MP1B MP2_1A MP2_3A DUMMY_M0R}
+    {DUMMY_M1L MP2_3B MP2_1B MP1C MP1D MP2_0B MP2_2B DUMMY_M1R}
 }
-set synapse_cascode_row {DUMMY_CL MP3A MP4A MP4B MP3B DUMMY_CR}
+set synapse_cascode_row {
+    DUMMY_CL MP4_3A MP4_2A MP4_1A MP4_0A MP3A MP3B MP3C MP3D MP4_0B MP4_1B MP4_2B MP4_3B DUMMY_CR
+}
+set synapse_header_row {DUMMY_HL MH2_2 MH1A MH2_0 MH2_1 MH1B MH2_3 DUMMY_HR}
 
-# metal2 tracks, offsets from the mirror row centre
-set synapse_mirror_track {VDD 2.0 DRAIN1 0.0 DRAIN2 -2.0}
+# metal2 tracks, offsets from the row centre
+set synapse_mirror_track {
+    VDD 2.75 SOURCE1 2.2 SOURCE2_0 1.65 SOURCE2_1 1.1 SOURCE2_2 0.55 SOURCE2_3 0.0
+    DRAIN1 -0.55 DRAIN2_0 -1.1 DRAIN2_1 -1.65 DRAIN2_2 -2.2 DRAIN2_3 -2.75
+}
+# OUT at the bottom, away from the IN bar and its stubs
+set synapse_cascode_track {
+    VDD 2.6 X 2.0 DRAIN1 1.2 DRAIN2_0 0.4 DRAIN2_1 -0.4 DRAIN2_2 -1.2 DRAIN2_3 -2.0 OUT -2.8
+    IN -0.4 VSS -1.6
+}
+set synapse_header_track {
+    VDD 3.0 SOURCE1 2.0 SOURCE2_0 1.0 SOURCE2_1 0.0 SOURCE2_2 -1.0 SOURCE2_3 -2.0
+}
+set synapse_logic_track {GATE1 0.6 GATE2 0.0 GATE3 -0.6 SUPPLY 0.6}
 
-# metal2 tracks over the cascode row, absolute
-set synapse_cascode_track {VDD 16.1 OUT 18.35 X 20.6 DRAIN2 22.85 DRAIN1 25.1}
+# header gate nets on metal3 below the header row, absolute
+set synapse_gate_track {VSS -16.6 GATE1 -17.4 GATE2 -18.2 GATE3 -19.0}
 
-# stub levels of the gate and bias wires
-set synapse_in_stub_y  27.2     ;# on the cascode gate bar
-set synapse_in_bias_y  19.475   ;# on the bias sources, 1.125 um below X
+# stub levels of the gate wires
+set synapse_in_stub_y  21.0     ;# on the cascode gate bar
 set synapse_x_stub_y   3.83     ;# on the mirror gate bar, between the rows
 
-# metal3 verticals on the right; the left ones mirror them about the axis
-set synapse_vertical {VDD 76.0 DRAIN1 77.5 DRAIN2 79.0 X 80.5 IN 82.0}
+# metal3 verticals; X, IN and VDD on both sides, mirrored about the axis
+set synapse_right {VDD 102.2 X 103.2 IN 104.2
+                   DRAIN1 105.2 DRAIN2_0 106.2 DRAIN2_1 107.2 DRAIN2_2 108.2 DRAIN2_3 109.2}
+set synapse_left  {VSS -11.19 SOURCE1 -12.19 SOURCE2_0 -13.19 SOURCE2_1 -14.19 SOURCE2_2 -15.19
+                   SOURCE2_3 -16.19}
+
+# decoder VSS riser, right of the nfet row
+set synapse_logic_vss_x 88.5
+
+# decoder gate outputs, rightmost first so that no metal3 crosses
+set synapse_gate_vertical {GATE1 78.0 GATE2 77.0 GATE3 76.0}
 
 #------------------------------------------------------------------------------
 # Helpers
@@ -76,6 +105,11 @@ proc synapse_track {x1 x2 y} {
     synapse_paint metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
+# metal3 track 0.5 um high
+proc synapse_track3 {x1 x2 y} {
+    synapse_paint metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
 # metal1 gate bar from x1 to x2, fed through a via1 at both ends (inset
 # from the bar's ends) and metal2 stubs at stub_y out to the net's verticals
 proc synapse_gate_bar {x1 y1 x2 y2 inset stub_y left right} {
@@ -91,6 +125,12 @@ proc synapse_gate_bar {x1 y1 x2 y2 inset stub_y left right} {
 # metal3 vertical 0.6 um wide
 proc synapse_vertical {x y1 y2} {
     synapse_paint metal3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+}
+
+# viali and metal1 on a vertical edge of a guard ring
+proc synapse_ring_tie {x y1 y2} {
+    synapse_paint viali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    synapse_paint metal1 [expr {$x - 0.115}] [expr {$y1 - 0.06}] [expr {$x + 0.115}] [expr {$y2 + 0.06}]
 }
 
 proc synapse_device {name device params x y} {
@@ -111,16 +151,32 @@ proc synapse_label {name layer x1 y1 x2 y2 {port 0}} {
     }
 }
 
+# net of a mirror or cascode unit's source and drain, from its name
+proc synapse_unit_nets {name} {
+    switch -regexp -matchvar part $name {
+        {^MP1}           { return {SOURCE1 DRAIN1} }
+        {^MP2_(\d)}      { return [list SOURCE2_[lindex $part 1] DRAIN2_[lindex $part 1]] }
+        {^MP3}           { return {DRAIN1 X} }
+        {^MP4_(\d)}      { return [list DRAIN2_[lindex $part 1] OUT] }
+        {^MH1}           { return {VDD SOURCE1} }
+        {^MH2_(\d)}      { return [list VDD SOURCE2_[lindex $part 1]] }
+        default          { return {VDD VDD} }
+    }
+}
+
 #------------------------------------------------------------------------------
 # Cell
 #------------------------------------------------------------------------------
 
 proc draw_synapse {} {
     global synapse_mirror_pitch_x synapse_mirror_pitch_y synapse_cascode_pitch_x
-    global synapse_cascode_y synapse_axis_x synapse_bias_x
-    global synapse_mirror_rows synapse_cascode_row
-    global synapse_mirror_track synapse_cascode_track synapse_vertical
-    global synapse_in_stub_y synapse_in_bias_y synapse_x_stub_y
+    global synapse_header_pitch_x synapse_logic_pitch_x synapse_axis_x
+    global synapse_cascode_y synapse_header_y synapse_bias_x
+    global synapse_logic_x synapse_logic_p_y synapse_logic_n_y
+    global synapse_mirror_rows synapse_cascode_row synapse_header_row
+    global synapse_mirror_track synapse_cascode_track synapse_header_track
+    global synapse_logic_track synapse_gate_track synapse_gate_vertical
+    global synapse_in_stub_y synapse_x_stub_y synapse_right synapse_left synapse_logic_vss_x
 
     set saved_units [units]
     units internal
@@ -134,23 +190,44 @@ proc draw_synapse {} {
 
     # w is a finger's width in the generator
     set cascode [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults]
-    dict set cascode w 12.5
-    dict set cascode l 2
-    dict set cascode nf 4
+    dict set cascode w 6.25
+    dict set cascode l 1
+    dict set cascode nf 2
+
+    set header [sky130::sky130_fd_pr__pfet_01v8_defaults]
+    dict set header w 10
+    dict set header l 0.5
+    dict set header nf 2
 
     set bias [sky130::sky130_fd_pr__nfet_01v8_defaults]
     dict set bias w 5.5
     dict set bias l 0.15
     dict set bias nf 2
 
+    set logic_p [sky130::sky130_fd_pr__pfet_01v8_defaults]
+    dict set logic_p w 2
+    dict set logic_p l 0.15
+    dict set logic_p nf 1
+
+    set logic_n [sky130::sky130_fd_pr__nfet_01v8_defaults]
+    dict set logic_n w 2
+    dict set logic_n l 0.15
+    dict set logic_n nf 1
+
     set px $synapse_mirror_pitch_x
     set py $synapse_mirror_pitch_y
     set yc $synapse_cascode_y
+    set yh $synapse_header_y
     set xb $synapse_bias_x
     array set track $synapse_mirror_track
     array set cascode_track $synapse_cascode_track
-    array set right $synapse_vertical
-    foreach net [array names right] {
+    array set header_track $synapse_header_track
+    array set logic_track $synapse_logic_track
+    array set gate_track $synapse_gate_track
+    array set gate_vertical $synapse_gate_vertical
+    array set right $synapse_right
+    array set left $synapse_left
+    foreach net {VDD X IN} {
         set left($net) [synapse_mirror_left $right($net)]
     }
 
@@ -159,6 +236,8 @@ proc draw_synapse {} {
     #--------------------------------------------------------------------------
 
     set last_unit [expr {[llength [lindex $synapse_mirror_rows 0]] - 1}]
+    set array_left  [expr {$px - 6.145 - 0.3}]
+    set array_right [expr {($last_unit - 1) * $px + 6.145 + 0.3}]
     for {set row 0} {$row < 2} {incr row} {
         set y [expr {$row * $py}]
         for {set unit 0} {$unit <= $last_unit} {incr unit} {
@@ -167,21 +246,16 @@ proc draw_synapse {} {
             synapse_device $name sky130_fd_pr__pfet_01v8_lvt $mirror $x $y
 
             # source strip on the left, drain strip on the right
-            set source [expr {$x - 6.145}]
-            set drain  [expr {$x + 6.145}]
-            synapse_via1 $source [expr {$y + $track(VDD)}]
-            switch -glob $name {
-                MP1* { synapse_via1 $drain [expr {$y + $track(DRAIN1)}] }
-                MP2* { synapse_via1 $drain [expr {$y + $track(DRAIN2)}] }
-                DUMMY* {
-                    synapse_via1 $drain [expr {$y + $track(VDD)}]
+            lassign [synapse_unit_nets $name] source drain
+            synapse_via1 [expr {$x - 6.145}] [expr {$y + $track($source)}]
+            synapse_via1 [expr {$x + 6.145}] [expr {$y + $track($drain)}]
 
-                    # gate to source at the contact away from the X bar
-                    if {$row == 0} {
-                        synapse_paint metal1 [expr {$x - 6.26}] [expr {$y - 3.435}] [expr {$x - 5.7}] [expr {$y - 2.9}]
-                    } else {
-                        synapse_paint metal1 [expr {$x - 6.26}] [expr {$y + 2.9}] [expr {$x - 5.7}] [expr {$y + 3.435}]
-                    }
+            # dummy gate to source at the contact away from the X bar
+            if {[string match DUMMY* $name]} {
+                if {$row == 0} {
+                    synapse_paint metal1 [expr {$x - 6.26}] [expr {$y - 3.435}] [expr {$x - 5.7}] [expr {$y - 2.9}]
+                } else {
+                    synapse_paint metal1 [expr {$x - 6.26}] [expr {$y + 2.9}] [expr {$x - 5.7}] [expr {$y + 3.435}]
                 }
             }
         }
@@ -191,18 +265,21 @@ proc draw_synapse {} {
     synapse_gate_bar [expr {$px - 5.98}] 3.205 [expr {($last_unit - 1) * $px + 5.98}] [expr {$py - 3.205}] \
         0.3 $synapse_x_stub_y $left(X) $right(X)
 
-    # row tracks
+    # row tracks: sources to the left, drains to the right
     foreach row {0 1} {
-        foreach net {VDD DRAIN1 DRAIN2} {
-            synapse_track [expr {$left($net) - 0.3}] [expr {$right($net) + 0.3}] \
-                [expr {$row * $py + $track($net)}]
+        set y [expr {$row * $py}]
+        foreach {net offset} $synapse_mirror_track {
+            switch -glob $net {
+                VDD     { synapse_track [expr {$left(VDD) - 0.3}] [expr {$right(VDD) + 0.3}] [expr {$y + $offset}] }
+                SOURCE* { synapse_track [expr {$left($net) - 0.3}] $array_right [expr {$y + $offset}] }
+                DRAIN*  { synapse_track $array_left [expr {$right($net) + 0.3}] [expr {$y + $offset}] }
+            }
         }
     }
 
     # N-well ring to VDD on both outer edges, 6.715 um from the end units' centres
     foreach ring_x [list -6.715 [expr {$last_unit * $px + 6.715}]] {
-        synapse_paint viali [expr {$ring_x - 0.085}] -3.3 [expr {$ring_x + 0.085}] [expr {$py + 3.3}]
-        synapse_paint metal1 [expr {$ring_x - 0.115}] -3.36 [expr {$ring_x + 0.115}] [expr {$py + 3.36}]
+        synapse_ring_tie $ring_x -3.3 [expr {$py + 3.3}]
         synapse_via1 $ring_x $track(VDD)
         synapse_via1 $ring_x [expr {$py + $track(VDD)}]
     }
@@ -211,52 +288,123 @@ proc draw_synapse {} {
     # Cascodes
     #--------------------------------------------------------------------------
 
+    set pitch $synapse_cascode_pitch_x
     set last_cascode [expr {[llength $synapse_cascode_row] - 1}]
-    set first_x [expr {$synapse_axis_x - $last_cascode / 2.0 * $synapse_cascode_pitch_x}]
+    set first_x [expr {$synapse_axis_x - $last_cascode / 2.0 * $pitch}]
     for {set unit 0} {$unit <= $last_cascode} {incr unit} {
         set name [lindex $synapse_cascode_row $unit]
-        set x [expr {$first_x + $unit * $synapse_cascode_pitch_x}]
+        set x [expr {$first_x + $unit * $pitch}]
         synapse_device $name sky130_fd_pr__pfet_01v8_lvt $cascode $x $yc
 
-        # outer columns are sources, the two inner ones drains
-        for {set column 0} {$column < 5} {incr column} {
-            set cx [expr {$x + ($column - 2) * 2.29}]
-            set is_drain [expr {$column % 2}]
-            switch -glob $name {
-                MP3* { set net [expr {$is_drain ? "X" : "DRAIN1"}] }
-                MP4* { set net [expr {$is_drain ? "OUT" : "DRAIN2"}] }
-                DUMMY* { set net VDD }
-            }
-            synapse_via1 $cx $cascode_track($net)
-        }
+        # outer columns are sources, the middle one the drain
+        lassign [synapse_unit_nets $name] source drain
+        synapse_via1 [expr {$x - 1.29}] [expr {$yc + $cascode_track($source)}]
+        synapse_via1 $x [expr {$yc + $cascode_track($drain)}]
+        synapse_via1 [expr {$x + 1.29}] [expr {$yc + $cascode_track($source)}]
 
         # dummy gate strapped to its first source column
         if {[string match DUMMY* $name]} {
-            synapse_paint metal1 [expr {$x - 4.415}] [expr {$yc + 6.455}] [expr {$x + 4.415}] [expr {$yc + 6.685}]
-            synapse_paint metal1 [expr {$x - 4.695}] [expr {$yc + 6.1}] [expr {$x - 4.3}] [expr {$yc + 6.685}]
+            synapse_paint metal1 [expr {$x - 1.125}] [expr {$yc + 3.33}] [expr {$x + 1.125}] [expr {$yc + 3.56}]
+            synapse_paint metal1 [expr {$x - 1.405}] [expr {$yc + 2.975}] [expr {$x - 1.01}] [expr {$yc + 3.56}]
         }
     }
 
-    # gate bar IN over the four cascodes, fed from both ends
-    synapse_gate_bar [expr {$first_x + $synapse_cascode_pitch_x - 4.415}] [expr {$yc + 6.455}] \
-        [expr {$first_x + ($last_cascode - 1) * $synapse_cascode_pitch_x + 4.415}] [expr {$yc + 6.8}] \
+    # gate bar IN over the twelve cascodes, fed from both ends
+    set first_active [expr {$first_x + $pitch}]
+    set last_active  [expr {$first_x + ($last_cascode - 1) * $pitch}]
+    synapse_gate_bar [expr {$first_active - 1.125}] [expr {$yc + 3.33}] \
+        [expr {$last_active + 1.125}] [expr {$yc + 3.675}] \
         0.19 $synapse_in_stub_y $left(IN) $right(IN)
 
     # row tracks; OUT stays over the output cascodes
-    foreach net {VDD X DRAIN2 DRAIN1} {
-        synapse_track [expr {$left($net) - 0.3}] [expr {$right($net) + 0.3}] $cascode_track($net)
+    synapse_track [expr {$left(VDD) - 0.3}] [expr {$right(VDD) + 0.3}] [expr {$yc + $cascode_track(VDD)}]
+    set input_right [expr {$synapse_axis_x + 1.5 * $pitch + 0.3}]
+    synapse_track [expr {$left(X) - 0.3}] $input_right [expr {$yc + $cascode_track(X)}]
+    foreach net {DRAIN1 DRAIN2_0 DRAIN2_1 DRAIN2_2 DRAIN2_3} {
+        synapse_track [expr {$first_active - 1.29 - 0.3}] [expr {$right($net) + 0.3}] \
+            [expr {$yc + $cascode_track($net)}]
     }
-    set out_left  [expr {$first_x + 2 * $synapse_cascode_pitch_x - 4.58 - 0.3}]
-    set out_right [expr {$first_x + 3 * $synapse_cascode_pitch_x + 4.58 + 0.3}]
-    synapse_track $out_left $out_right $cascode_track(OUT)
+    set out_left  [expr {$first_active - 0.3}]
+    set out_right [expr {$last_active + 0.3}]
+    synapse_track $out_left $out_right [expr {$yc + $cascode_track(OUT)}]
 
     # N-well ring to VDD on both outer edges
-    set ring_half [expr {$synapse_cascode_pitch_x / 2.0}]
-    foreach ring_x [list [expr {$first_x - $ring_half}] \
-                        [expr {$first_x + $last_cascode * $synapse_cascode_pitch_x + $ring_half}]] {
-        synapse_paint viali [expr {$ring_x - 0.085}] [expr {$yc - 6.1}] [expr {$ring_x + 0.085}] [expr {$yc + 6.1}]
-        synapse_paint metal1 [expr {$ring_x - 0.115}] [expr {$yc - 6.16}] [expr {$ring_x + 0.115}] [expr {$yc + 6.16}]
-        synapse_via1 $ring_x $cascode_track(VDD)
+    foreach ring_x [list [expr {$first_x - $pitch / 2.0}] [expr {$first_x + ($last_cascode + 0.5) * $pitch}]] {
+        synapse_ring_tie $ring_x [expr {$yc - 3.0}] [expr {$yc + 3.0}]
+        synapse_via1 $ring_x [expr {$yc + $cascode_track(VDD)}]
+    }
+
+    #--------------------------------------------------------------------------
+    # Headers
+    #--------------------------------------------------------------------------
+
+    set pitch $synapse_header_pitch_x
+    set last_header [expr {[llength $synapse_header_row] - 1}]
+    set first_x [expr {$synapse_axis_x - $last_header / 2.0 * $pitch}]
+    set gate_y [expr {$yh - 5.32}]
+    for {set unit 0} {$unit <= $last_header} {incr unit} {
+        set name [lindex $synapse_header_row $unit]
+        set x [expr {$first_x + $unit * $pitch}]
+        synapse_device $name sky130_fd_pr__pfet_01v8 $header $x $yh
+
+        # outer columns are sources on VDD, the middle one the drain
+        lassign [synapse_unit_nets $name] source drain
+        synapse_via1 [expr {$x - 0.79}] [expr {$yh + $header_track(VDD)}]
+        synapse_via1 $x [expr {$yh + $header_track($drain)}]
+        synapse_via1 [expr {$x + 0.79}] [expr {$yh + $header_track(VDD)}]
+
+        # both fingers' gates joined under the drain
+        synapse_paint metal1 [expr {$x - 0.625}] [expr {$yh - 5.435}] [expr {$x + 0.625}] [expr {$yh - 5.205}]
+        switch -glob $name {
+            DUMMY* {
+                synapse_paint metal1 [expr {$x - 0.905}] [expr {$yh - 5.435}] [expr {$x - 0.565}] [expr {$yh - 4.9}]
+                continue
+            }
+            MH1* - MH2_0 { set gate VSS }
+            MH2_*        { set gate GATE[string index $name end] }
+        }
+
+        # gate down to its metal3 track
+        synapse_via1 $x $gate_y
+        synapse_paint metal2 [expr {$x - 0.2}] [expr {$gate_track($gate) - 0.2}] [expr {$x + 0.2}] [expr {$gate_y + 0.2}]
+        synapse_via2 $x $gate_track($gate)
+        set reach($gate,[llength [array names reach $gate,*]]) $x
+    }
+
+    # header tracks: sources to the left, VDD to both sides
+    set header_right [expr {$first_x + ($last_header - 1) * $pitch + 0.3}]
+    foreach {net offset} $synapse_header_track {
+        if {$net eq "VDD"} {
+            synapse_track [expr {$left(VDD) - 0.3}] [expr {$right(VDD) + 0.3}] [expr {$yh + $offset}]
+        } else {
+            synapse_track [expr {$left($net) - 0.3}] $header_right [expr {$yh + $offset}]
+        }
+    }
+
+    # one N-well with the mirror's, as separate wells would need 1.27 um
+    synapse_paint nwell [expr {$first_x - $pitch / 2.0 - 1.6}] [expr {$yh + 5.5}] \
+        [expr {$first_x + ($last_header + 0.5) * $pitch + 1.6}] -3.5
+
+    # N-well ring to VDD on both outer edges
+    foreach ring_x [list [expr {$first_x - $pitch / 2.0}] [expr {$first_x + ($last_header + 0.5) * $pitch}]] {
+        synapse_ring_tie $ring_x [expr {$yh - 5.4}] [expr {$yh + 5.4}]
+        synapse_via1 $ring_x [expr {$yh + $header_track(VDD)}]
+    }
+
+    # gate tracks: VSS out to its vertical, GATE1 to GATE3 to the decoder
+    foreach net {VSS GATE1 GATE2 GATE3} {
+        set xs {}
+        foreach key [array names reach $net,*] {
+            lappend xs $reach($key)
+        }
+        set start [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        if {$net eq "VSS"} {
+            set start [expr {$left(VSS) - 0.3}]
+            set end [expr {$synapse_logic_vss_x + 0.3}]
+        } else {
+            set end [expr {$gate_vertical($net) + 0.3}]
+        }
+        synapse_track3 $start $end $gate_track($net)
     }
 
     #--------------------------------------------------------------------------
@@ -266,41 +414,148 @@ proc draw_synapse {} {
     synapse_device MNB sky130_fd_pr__nfet_01v8 $bias $xb $yc
 
     # middle column drain X, outer columns source IN
-    synapse_via1 $xb $cascode_track(X)
-    synapse_via1 [expr {$xb - 0.48}] $synapse_in_bias_y
-    synapse_via1 [expr {$xb + 0.48}] $synapse_in_bias_y
-    synapse_track [expr {$xb - 0.61}] [expr {$right(IN) + 0.3}] $synapse_in_bias_y
+    set in_bias_y [expr {$yc + $cascode_track(IN)}]
+    synapse_via1 $xb [expr {$yc + $cascode_track(X)}]
+    synapse_via1 [expr {$xb - 0.48}] $in_bias_y
+    synapse_via1 [expr {$xb + 0.48}] $in_bias_y
+    synapse_track [expr {$left(IN) - 0.3}] [expr {$xb + 0.61}] $in_bias_y
 
     # both gate fingers to VDD around the right side of the ring
     synapse_paint metal1 [expr {$xb + 0.095}] [expr {$yc + 2.91}] [expr {$xb + 0.385}] [expr {$yc + 4.2}]
     synapse_paint metal1 [expr {$xb + 0.095}] [expr {$yc + 3.9}] [expr {$xb + 1.9}] [expr {$yc + 4.2}]
-    synapse_paint metal1 [expr {$xb + 1.6}] [expr {$cascode_track(VDD) - 0.2}] [expr {$xb + 1.9}] [expr {$yc + 4.2}]
+    synapse_paint metal1 [expr {$xb + 1.6}] [expr {$yc - 4.2}] [expr {$xb + 1.9}] [expr {$yc + 4.2}]
     synapse_paint metal1 [expr {$xb - 0.385}] [expr {$yc - 4.2}] [expr {$xb + 1.9}] [expr {$yc - 3.9}]
     synapse_paint metal1 [expr {$xb - 0.385}] [expr {$yc - 4.2}] [expr {$xb - 0.095}] [expr {$yc - 2.91}]
-    synapse_via1 [expr {$xb + 1.75}] $cascode_track(VDD)
+    synapse_via1 [expr {$xb + 1.75}] [expr {$yc + $cascode_track(VDD)}]
 
     # ptap ring to VSS on its left side
-    synapse_paint viali [expr {$xb - 1.135}] [expr {$yc - 2.5}] [expr {$xb - 0.965}] [expr {$yc + 2.5}]
-    synapse_paint metal1 [expr {$xb - 1.165}] [expr {$yc - 2.56}] [expr {$xb - 0.935}] [expr {$yc + 2.56}]
+    set vss_x [expr {$xb - 1.05}]
+    synapse_ring_tie $vss_x [expr {$yc - 2.5}] [expr {$yc + 2.5}]
+    synapse_via1 $vss_x [expr {$yc + $cascode_track(VSS)}]
+    synapse_track [expr {$left(VSS) - 0.3}] [expr {$vss_x + 0.15}] [expr {$yc + $cascode_track(VSS)}]
 
     #--------------------------------------------------------------------------
-    # Verticals on both sides
+    # Slice decoder
     #--------------------------------------------------------------------------
 
-    set span(VDD)    [list $track(VDD) $cascode_track(VDD)]
-    set span(DRAIN1) [list $track(DRAIN1) [expr {$py + $track(DRAIN1)}] $cascode_track(DRAIN1)]
-    set span(DRAIN2) [list $track(DRAIN2) [expr {$py + $track(DRAIN2)}] $cascode_track(DRAIN2)]
-    set span(X)      [list $synapse_x_stub_y $cascode_track(X)]
-    set span(IN)     [list $synapse_in_bias_y $synapse_in_stub_y]
-    lappend span(VDD) [expr {$py + $track(VDD)}]
-    foreach net {VDD DRAIN1 DRAIN2 X IN} {
-        set levels [lsort -real $span($net)]
-        foreach x [list $left($net) $right($net)] {
-            synapse_vertical $x [expr {[lindex $levels 0] - 0.3}] [expr {[lindex $levels end] + 0.3}]
+    # columns: NOR2 (MD1 MD2 over MD3 MD4), INV (MD5 over MD6), NAND2 (MD7
+    # MD8 over MD9 MD10); each column's two gates share one input
+    set yp $synapse_logic_p_y
+    set yn $synapse_logic_n_y
+    set logic_p_row {MD1 MD2 MD5 MD7 MD8}
+    set logic_n_row {MD3 MD4 MD6 MD9 MD10}
+    set logic_input {WEIGHT1 WEIGHT0 WEIGHT1 WEIGHT1 WEIGHT0}
+    set input_y(WEIGHT1) [expr {$yp - 2.6}]
+    set input_y(WEIGHT0) [expr {$yp - 3.4}]
+    for {set column 0} {$column < 5} {incr column} {
+        set column_x($column) [expr {$synapse_logic_x + $column * $synapse_logic_pitch_x}]
+        synapse_device [lindex $logic_p_row $column] sky130_fd_pr__pfet_01v8 $logic_p $column_x($column) $yp
+        synapse_device [lindex $logic_n_row $column] sky130_fd_pr__nfet_01v8 $logic_n $column_x($column) $yn
+
+        # gate of the pfet down to the gate of the nfet, then to its input
+        synapse_paint metal1 [expr {$column_x($column) - 0.145}] [expr {$yn + 1.16}] \
+            [expr {$column_x($column) + 0.145}] [expr {$yp - 1.205}]
+        synapse_via1 $column_x($column) $input_y([lindex $logic_input $column])
+
+        # the outer gate contacts grow to metal1's least area
+        synapse_paint metal1 [expr {$column_x($column) - 0.145}] [expr {$yp + 1.205}] \
+            [expr {$column_x($column) + 0.145}] [expr {$yp + 1.55}]
+        synapse_paint metal1 [expr {$column_x($column) - 0.145}] [expr {$yn - 1.505}] \
+            [expr {$column_x($column) + 0.145}] [expr {$yn - 1.16}]
+    }
+    synapse_track [expr {$column_x(0) - 0.3}] [expr {$column_x(3) + 0.3}] $input_y(WEIGHT1)
+    synapse_track [expr {$column_x(1) - 0.3}] [expr {$column_x(4) + 0.3}] $input_y(WEIGHT0)
+
+    # ring ties to the supply, with metal1 over to the source strips
+    foreach {row_y column side strip} [list \
+            $yp 0 -1 -1  $yp 2 -1 -1  $yp 3 -1 -1  $yp 4 1 1 \
+            $yn 0 -1 -1  $yn 2 -1 -1  $yn 2 -1 -2  $yn 4 1 1] {
+        set ring_x [expr {$column_x($column) + $side * 0.79}]
+        synapse_ring_tie $ring_x [expr {$row_y - 0.9}] [expr {$row_y + 0.9}]
+        if {$strip == -2} {
+            # the shared tie also takes MD4's right strip
+            set strip_x [expr {$column_x($column) - $synapse_logic_pitch_x + 0.22}]
+        } else {
+            set strip_x [expr {$column_x($column) + $strip * 0.22}]
+        }
+        synapse_paint metal1 [expr {min($ring_x, $strip_x) - 0.1}] [expr {$row_y - 0.8}] \
+            [expr {max($ring_x, $strip_x) + 0.1}] [expr {$row_y + 0.8}]
+    }
+
+    # strips joined across a ring edge: NOR_MID, GATE3, GATE1 and NAND_MID
+    foreach {row_y column} [list $yp 0 $yp 3 $yn 0 $yn 3] {
+        synapse_paint metal1 [expr {$column_x($column) + 0.12}] [expr {$row_y - 0.8}] \
+            [expr {$column_x([expr {$column + 1}]) - 0.12}] [expr {$row_y + 0.8}]
+    }
+
+    # outputs to the gate verticals on metal2
+    foreach {row_y net strip_x} [list \
+            $yp GATE1 [expr {$column_x(1) + 0.22}]  $yp GATE2 [expr {$column_x(2) + 0.22}]  $yp GATE3 [expr {$column_x(3) + 0.22}] \
+            $yn GATE1 [expr {$column_x(0) + 0.22}]  $yn GATE2 [expr {$column_x(2) + 0.22}]  $yn GATE3 [expr {$column_x(3) - 0.22}]] {
+        set y [expr {$row_y + $logic_track($net)}]
+        synapse_via1 $strip_x $y
+        synapse_track [expr {$gate_vertical($net) - 0.3}] [expr {$strip_x + 0.15}] $y
+        synapse_via2 $gate_vertical($net) $y
+    }
+
+    # supplies from the outer right ring edges
+    set supply_x [expr {$column_x(4) + 0.79}]
+    synapse_via1 $supply_x [expr {$yp + $logic_track(SUPPLY)}]
+    synapse_track [expr {$supply_x - 0.15}] [expr {$right(VDD) + 0.3}] [expr {$yp + $logic_track(SUPPLY)}]
+    synapse_via1 $supply_x [expr {$yn + $logic_track(SUPPLY)}]
+    synapse_track [expr {$supply_x - 0.15}] [expr {$synapse_logic_vss_x + 0.3}] [expr {$yn + $logic_track(SUPPLY)}]
+    synapse_via2 $synapse_logic_vss_x [expr {$yn + $logic_track(SUPPLY)}]
+    synapse_vertical $synapse_logic_vss_x [expr {$yn + $logic_track(SUPPLY) - 0.3}] [expr {$gate_track(VSS) + 0.25}]
+
+    # gate verticals from the header tracks down to the nfet row
+    foreach net {GATE1 GATE2 GATE3} {
+        synapse_vertical $gate_vertical($net) [expr {$yn + $logic_track($net) - 0.3}] \
+            [expr {$gate_track($net) + 0.25}]
+    }
+
+    #--------------------------------------------------------------------------
+    # Verticals
+    #--------------------------------------------------------------------------
+
+    set logic_vdd [expr {$yp + $logic_track(SUPPLY)}]
+    set span(VDD) [list [expr {$yh + $header_track(VDD)}] $track(VDD) [expr {$py + $track(VDD)}] \
+                       [expr {$yc + $cascode_track(VDD)}]]
+    set span(X)   [list $synapse_x_stub_y [expr {$yc + $cascode_track(X)}]]
+    set span(X,right) [list $synapse_x_stub_y]
+    set span(IN)  [list $in_bias_y $synapse_in_stub_y]
+    set span(VSS) [list [expr {$yc + $cascode_track(VSS)}]]
+    foreach net {DRAIN1 DRAIN2_0 DRAIN2_1 DRAIN2_2 DRAIN2_3} {
+        set span($net) [list $track($net) [expr {$py + $track($net)}] [expr {$yc + $cascode_track($net)}]]
+    }
+    foreach net {SOURCE1 SOURCE2_0 SOURCE2_1 SOURCE2_2 SOURCE2_3} {
+        set span($net) [list [expr {$yh + $header_track($net)}] $track($net) [expr {$py + $track($net)}]]
+    }
+
+    foreach net {VDD X IN VSS DRAIN1 DRAIN2_0 DRAIN2_1 DRAIN2_2 DRAIN2_3
+                 SOURCE1 SOURCE2_0 SOURCE2_1 SOURCE2_2 SOURCE2_3} {
+        set sides {}
+        if {[info exists left($net)]}  { lappend sides left }
+        if {[info exists right($net)]} { lappend sides right }
+        foreach side $sides {
+            set x [set ${side}($net)]
+            set levels $span($net)
+            if {[info exists span($net,$side)]} {
+                set levels $span($net,$side)
+            }
+            if {$net eq "VDD" && $side eq "right"} {
+                lappend levels $logic_vdd
+            }
+            set levels [lsort -real $levels]
+            set bottom [expr {[lindex $levels 0] - 0.3}]
+            if {$net eq "VSS"} {
+                # the header gates' VSS track joins on metal3
+                set bottom [expr {$gate_track(VSS) - 0.25}]
+            }
+            synapse_vertical $x $bottom [expr {[lindex $levels end] + 0.3}]
             foreach y $levels {
-                # The bias track reaches the right vertical only; the left
+                # The bias track reaches the left vertical only; the right
                 # one keeps its length so that both sides load IN alike.
-                if {$net eq "IN" && $x == $left(IN) && $y == $synapse_in_bias_y} {
+                if {$net eq "IN" && $side eq "right" && $y == $in_bias_y} {
                     continue
                 }
                 synapse_via2 $x $y
@@ -312,15 +567,22 @@ proc draw_synapse {} {
     # Labels
     #--------------------------------------------------------------------------
 
-    set label_y [expr {$cascode_track(X) - 1.0}]
-    synapse_label VDD metal3 [expr {$right(VDD) - 0.3}] 10.0 [expr {$right(VDD) + 0.3}] 11.0 1
-    synapse_label VSS metal1 [expr {$xb - 1.165}] [expr {$yc - 1.0}] [expr {$xb - 0.935}] [expr {$yc + 1.0}] 2
-    synapse_label IN metal3 [expr {$right(IN) - 0.3}] 23.0 [expr {$right(IN) + 0.3}] 24.0 3
-    synapse_label OUT metal2 [expr {$out_left + 1.0}] [expr {$cascode_track(OUT) - 0.2}] \
-        [expr {$out_left + 2.0}] [expr {$cascode_track(OUT) + 0.2}] 4
-    synapse_label X metal3 [expr {$right(X) - 0.3}] 10.0 [expr {$right(X) + 0.3}] 11.0
-    synapse_label DRAIN1 metal3 [expr {$right(DRAIN1) - 0.3}] 10.0 [expr {$right(DRAIN1) + 0.3}] 11.0
-    synapse_label DRAIN2 metal3 [expr {$right(DRAIN2) - 0.3}] 10.0 [expr {$right(DRAIN2) + 0.3}] 11.0
+    set out_y [expr {$yc + $cascode_track(OUT)}]
+    synapse_label VDD metal3 [expr {$right(VDD) - 0.3}] 12.0 [expr {$right(VDD) + 0.3}] 13.0 1
+    synapse_label VSS metal1 [expr {$vss_x - 0.115}] [expr {$yc - 1.0}] [expr {$vss_x + 0.115}] [expr {$yc + 1.0}] 2
+    synapse_label IN metal3 [expr {$right(IN) - 0.3}] 19.0 [expr {$right(IN) + 0.3}] 20.0 3
+    synapse_label OUT metal2 [expr {$out_left + 1.0}] [expr {$out_y - 0.2}] [expr {$out_left + 2.0}] [expr {$out_y + 0.2}] 4
+    synapse_label WEIGHT1 metal2 [expr {$column_x(0) - 0.2}] [expr {$input_y(WEIGHT1) - 0.2}] \
+        [expr {$column_x(0) + 0.2}] [expr {$input_y(WEIGHT1) + 0.2}] 5
+    synapse_label WEIGHT0 metal2 [expr {$column_x(4) - 0.2}] [expr {$input_y(WEIGHT0) - 0.2}] \
+        [expr {$column_x(4) + 0.2}] [expr {$input_y(WEIGHT0) + 0.2}] 6
+    synapse_label X metal3 [expr {$left(X) - 0.3}] 12.0 [expr {$left(X) + 0.3}] 13.0
+    foreach net {DRAIN1 DRAIN2_0 DRAIN2_1 DRAIN2_2 DRAIN2_3} {
+        synapse_label $net metal3 [expr {$right($net) - 0.3}] 12.0 [expr {$right($net) + 0.3}] 13.0
+    }
+    foreach net {SOURCE1 SOURCE2_0 SOURCE2_1 SOURCE2_2 SOURCE2_3} {
+        synapse_label $net metal3 [expr {$left($net) - 0.3}] 0.0 [expr {$left($net) + 0.3}] 1.0
+    }
 
     select clear
     units {*}$saved_units

@@ -15,9 +15,9 @@ column  name        content
 3       i_in        current drawn out of IN, as measured (A)
 4       i_out       current delivered into OUT (A)
 5       v_in        IN node (V)
-6       v_vdd       VDD at the cell pin (V)
-7       v_drain1    drain of the input mirror device MP1 (V)
-8       v_drain2    drain of the output mirror device MP2 (V)
+6       v_source    source of the input mirror devices, below its header (V)
+7       v_drain1    drain of the input mirror devices MP1 (V)
+8       v_drain2    drain of the mirror devices of output slice 0 (V)
 ======  ==========  ==================================================
 
 Rows are matched to the required currents by column 1 and to the OUT
@@ -28,7 +28,7 @@ import math
 import os
 import sys
 
-COLUMNS = ("i-sweep", "v_out", "i_in", "i_out", "v_in", "v_vdd", "v_drain1", "v_drain2")
+COLUMNS = ("i-sweep", "v_out", "i_in", "i_out", "v_in", "v_source", "v_drain1", "v_drain2")
 
 REQUIRED_CURRENTS = (30e-9, 100e-9, 1e-6, 2e-6, 5e-6, 10e-6)
 REQUIRED_LEVELS   = (0.0, 0.35, 0.7)

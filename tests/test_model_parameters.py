@@ -15,7 +15,7 @@ v_0_v = -0.0095
 
 
 def synapse_rows(level, gain=1.0, currents=(30e-9, 100e-9, 1e-6, 2e-6, 10e-6)):
-    # i-sweep, v_out, i_in, i_out, v_in, v_vdd, v_drain1, v_drain2
+    # i-sweep, v_out, i_in, i_out, v_in, v_source, v_drain1, v_drain2
     return [(current, level, current, gain * current, 1.0, 1.8, 1.5, 1.5) for current in currents]
 
 

@@ -10,7 +10,7 @@ The tables are committed with this script.
 from pathlib import Path
 
 HERE     = Path(__file__).parent
-HEADER   = " i-sweep         v_out           i_in            i_out           v_in            v_vdd           v_drain1        v_drain2"
+HEADER   = " i-sweep         v_out           i_in            i_out           v_in            v_source        v_drain1        v_drain2"
 CURRENTS = (30e-9, 100e-9, 1e-6, 2e-6, 5e-6, 10e-6)
 LEVELS   = (0.0, 0.35, 0.65, 0.7)
 
