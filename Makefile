@@ -7,7 +7,7 @@ PDK      ?= sky130A
 export PDK_ROOT PDK
 
 PYTHON   ?= python3
-CELLS    := synapse input_select membrane comparator oneshot trim_dac bias
+CELLS    := synapse input_select membrane comparator oneshot trim_dac bias leak
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 CONFIG   := signoff/alkif.toml
 CONFIGS  := signoff/alkif.toml signoff/synapse.toml signoff/membrane.toml signoff/comparator.toml
