@@ -23,11 +23,11 @@ ccolumn column 0 1p
 
 * output cascode replicas of slices 2 and 3, terminals held at the cell's
 * DRAIN2_2, DRAIN2_3, IN and OUT; each stands for the slice's two half units
-xreplica2 replica_out2 replica_gate replica_source2 vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=50 nf=4
+xreplica2 replica_out2 replica_gate replica_source2 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=25 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
-xreplica3 replica_out3 replica_gate replica_source3 vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=50 nf=4
+xreplica3 replica_out3 replica_gate replica_source3 vdd sky130_fd_pr__pfet_01v8_lvt L=1 W=25 nf=4
 + ad='int((nf+1)/2) * W/nf * 0.29' as='int((nf+2)/2) * W/nf * 0.29'
 + pd='2*int((nf+1)/2) * (W/nf + 0.29)' ps='2*int((nf+2)/2) * (W/nf + 0.29)'
 + nrd='0.29 / W' nrs='0.29 / W' sa=0 sb=0 sd=0 mult=1 m=1
