@@ -22,7 +22,7 @@ set synapse_axis_x          47.005  ;# centre of the eight mirror columns
 set synapse_cascode_y       17.5
 set synapse_header_y        -10.26  ;# rings 0.6 um below the mirror's
 set synapse_bias_x          16.9    ;# left of the cascode row's ring
-set synapse_logic_x         80.0
+set synapse_logic_x         64.0
 set synapse_logic_p_y       -22.0
 set synapse_logic_n_y       -28.1
 
@@ -65,10 +65,10 @@ set synapse_left  {VSS -11.19 SOURCE1 -12.19 SOURCE2_0 -13.19 SOURCE2_1 -14.19 S
                    SOURCE2_3 -16.19}
 
 # decoder VSS riser, right of the nfet row
-set synapse_logic_vss_x 88.5
+set synapse_logic_vss_x 72.5
 
 # decoder gate outputs, rightmost first so that no metal3 crosses
-set synapse_gate_vertical {GATE1 78.0 GATE2 77.0 GATE3 76.0}
+set synapse_gate_vertical {GATE1 62.0 GATE2 61.0 GATE3 60.0}
 
 #------------------------------------------------------------------------------
 # Helpers
