@@ -41,7 +41,7 @@ set synapse_mirror_track {
     VDD 2.75 SOURCE1 2.2 SOURCE2_0 1.65 SOURCE2_1 1.1 SOURCE2_2 0.55 SOURCE2_3 0.0
     DRAIN1 -0.55 DRAIN2_0 -1.1 DRAIN2_1 -1.65 DRAIN2_2 -2.2 DRAIN2_3 -2.75
 }
-# OUT at the bottom, away from the IN bar and its stubs
+# OUT lowest, away from the IN bar; IN and VSS run left to the bias device
 set synapse_cascode_track {
     VDD 2.6 X 2.0 DRAIN1 1.2 DRAIN2_0 0.4 DRAIN2_1 -0.4 DRAIN2_2 -1.2 DRAIN2_3 -2.0 OUT -2.8
     IN -0.4 VSS -1.6
@@ -151,7 +151,7 @@ proc synapse_label {name layer x1 y1 x2 y2 {port 0}} {
     }
 }
 
-# net of a mirror or cascode unit's source and drain, from its name
+# source and drain nets of a unit, from its name
 proc synapse_unit_nets {name} {
     switch -regexp -matchvar part $name {
         {^MP1}           { return {SOURCE1 DRAIN1} }
@@ -368,7 +368,7 @@ proc draw_synapse {} {
         synapse_via1 $x $gate_y
         synapse_paint metal2 [expr {$x - 0.2}] [expr {$gate_track($gate) - 0.2}] [expr {$x + 0.2}] [expr {$gate_y + 0.2}]
         synapse_via2 $x $gate_track($gate)
-        set reach($gate,[llength [array names reach $gate,*]]) $x
+        lappend gate_x($gate) $x
     }
 
     # header tracks: sources to the left, VDD to both sides
@@ -393,11 +393,7 @@ proc draw_synapse {} {
 
     # gate tracks: VSS out to its vertical, GATE1 to GATE3 to the decoder
     foreach net {VSS GATE1 GATE2 GATE3} {
-        set xs {}
-        foreach key [array names reach $net,*] {
-            lappend xs $reach($key)
-        }
-        set start [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+        set start [expr {[tcl::mathfunc::min {*}$gate_x($net)] - 0.3}]
         if {$net eq "VSS"} {
             set start [expr {$left(VSS) - 0.3}]
             set end [expr {$synapse_logic_vss_x + 0.3}]
@@ -466,18 +462,14 @@ proc draw_synapse {} {
     synapse_track [expr {$column_x(0) - 0.3}] [expr {$column_x(3) + 0.3}] $input_y(WEIGHT1)
     synapse_track [expr {$column_x(1) - 0.3}] [expr {$column_x(4) + 0.3}] $input_y(WEIGHT0)
 
-    # ring ties to the supply, with metal1 over to the source strips
-    foreach {row_y column side strip} [list \
-            $yp 0 -1 -1  $yp 2 -1 -1  $yp 3 -1 -1  $yp 4 1 1 \
-            $yn 0 -1 -1  $yn 2 -1 -1  $yn 2 -1 -2  $yn 4 1 1] {
-        set ring_x [expr {$column_x($column) + $side * 0.79}]
+    # ring ties to the supply, with metal1 over to the source strips; the
+    # nfet tie between MD4 and MD6 takes both their strips
+    foreach {row_y tie_column tie_side strip_column strip_side} [list \
+            $yp 0 -1 0 -1  $yp 2 -1 2 -1  $yp 3 -1 3 -1  $yp 4 1 4 1 \
+            $yn 0 -1 0 -1  $yn 2 -1 2 -1  $yn 2 -1 1 1   $yn 4 1 4 1] {
+        set ring_x  [expr {$column_x($tie_column) + $tie_side * 0.79}]
+        set strip_x [expr {$column_x($strip_column) + $strip_side * 0.22}]
         synapse_ring_tie $ring_x [expr {$row_y - 0.9}] [expr {$row_y + 0.9}]
-        if {$strip == -2} {
-            # the shared tie also takes MD4's right strip
-            set strip_x [expr {$column_x($column) - $synapse_logic_pitch_x + 0.22}]
-        } else {
-            set strip_x [expr {$column_x($column) + $strip * 0.22}]
-        }
         synapse_paint metal1 [expr {min($ring_x, $strip_x) - 0.1}] [expr {$row_y - 0.8}] \
             [expr {max($ring_x, $strip_x) + 0.1}] [expr {$row_y + 0.8}]
     }
