@@ -111,7 +111,10 @@ foreach current 1u 100n
 end
 let leakage_1u_na   = $leakage_1u
 let leakage_100n_na = $leakage_100n
-let weight_leakage_na = max(leakage_1u_na, leakage_100n_na)
+let weight_leakage_na = leakage_1u_na
+if abs(leakage_100n_na) > abs(weight_leakage_na)
+  let weight_leakage_na = leakage_100n_na
+end
 echo "leakage_1u_na = $&leakage_1u_na"
 echo "leakage_100n_na = $&leakage_100n_na"
 echo "weight_leakage_na = $&weight_leakage_na"

@@ -441,14 +441,15 @@ the fix that was kept. Figures name the bench and corner that gave them.
 8.3 Smaller units traded matching for start-up
    Mirror units of 5/10 and cascode half units of 20/1.6 at the same W/L
    met start-up (6.6 us) but read 1.96 % on matching at 30 seeds
-   (schematic). Matching
-   follows the mirror area alone (a 25/2 cascode gave the same 1.96 %),
-   while start-up follows the cascode area most. The mirror keeps its 6/12
+   (schematic). Matching follows the mirror area alone (a 25/2 cascode
+   gave the same 1.96 %), while start-up follows the cascode area most. The mirror keeps its 6/12
    units, and the cascode half units are 12.5/1 at W/L 12.5, so all twelve
    load IN with 150 um2. Start-up reads 7.49 us extracted (7.30 us before
-   the slices), and matching 1.34 % (1.33 % before). At 150 seeds the
-   schematic read 1.39 % sliced against 1.34 % before, so the 30-seed
-   spread explains most of the first readings.
+   the slices). At 200 seeds the extracted matching reads 1.38 % against
+   1.39 % before, and the flatness at 100 nA 0.785 % against 0.795 %. The
+   30-seed figures move with every layout edit (matching 1.34 to 1.48 %),
+   because Magic renumbers the extracted devices and each one then takes
+   another draw.
 
 8.4 Header and mirror N-wells too close
    The header row was first placed with its guard ring 0.6 um below the
