@@ -28,14 +28,14 @@ T {288 um2 in and 144 um2 a slice, every slice at the input's current
 density, so the weight is set by unit count. The enabled units at weight 1
 load X with 576 um2, as the 1:1 mirror did. An off slice's gates still load
 X in weak inversion, which start-up at 100 nA sees. Slices 0 and 1 of
-144 um2 give 3 sigma of 1.7 % at w = 0.5. Total W/L 2 a side keeps V_SG
+144 um2 give 3 sigma of 1.8 % at w = 0.5. Total W/L 2 a side keeps V_SG
 high enough at 30 nA for the cascode and low enough at 10 uA to keep IN
 above 0.5 V.} 3540 -600 0 0 0.2 0.2 {}
 T {12.5/1 half units, so that each slice lies about the centre. W/L 50 a side
 keeps V_SG low enough for 100 mV of mirror V_SD at 10 uA and at sf, -40 C.
 The off slices' cascodes load IN too, so L = 1 keeps all twelve at 150 um2,
-under the 400 um2 of the 1:1 mirror, and start-up at 100 nA within its
-7.5 us. nf = 2 shares each half unit's drain on OUT.} 3540 -360 0 0 0.2 0.2 {}
+under the 400 um2 of the 1:1 mirror, and start-up at 100 nA near the
+1:1 mirror's 7.3 us. nf = 2 shares each half unit's drain on OUT.} 3540 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 100 -760 0 0 {name=MH1A
 L=0.5
 W=20
