@@ -368,12 +368,16 @@ proc draw_membrane {} {
     select top cell
     delete
 
-    # 2 x 2 MIM square centred on the origin, tops and bottoms joined
+    # 2 x 2 MIM square centred on the origin, tops and bottoms joined. Each
+    # top plate is contacted by one 2 um column of MIM contacts under a
+    # metal4 strap, because the extraction counts metal4 over the plate as
+    # load on VMEM (84 aF/um2); a full plate cost about 70 fF more.
     set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set params w  15.62
-    dict set params l  15.62
-    dict set params nx 2
-    dict set params ny 2
+    dict set params w    15.62
+    dict set params l    15.62
+    dict set params nx   2
+    dict set params ny   2
+    dict set params ccov 13
     membrane_place sky130_fd_pr__cap_mim_m3_1 xc1 $params 0 0
 
     # Reset switch at the VMEM corner. The generator's w is per finger and
