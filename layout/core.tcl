@@ -445,39 +445,40 @@ proc draw_membrane {} {
 # Floor plan (um)
 #------------------------------------------------------------------------------
 
+# The tail row lies above the pair and the loads below it, so x and y drop
+# straight to the loads without crossing a P row. M7 and M6 stand in a row
+# of their own beside M8, with b on one straight track from M5 to M6.
 # Units of one row abut on their guard rings, so every pitch is a
 # FIXED_BBOX width. Rings of different devices never share an edge, because
 # their contact rows do not line up (licon.2).
 set comparator_axis_x   40.98   ;# pair, loads and the x riser
-set comparator_pair_y   5.16    ;# rings 0.5 um apart, N-wells merged
-set comparator_load_y   -5.6
-set comparator_stage_y  -5.0    ;# M5 and M8
+set comparator_pair_y   -5.16   ;# rings 0.5 um below the tail row, N-wells merged
+set comparator_load_y   -11.76  ;# ring gap to the pair's N-well as to a P row
 
 # pair row, left to right, A = M1 and B = M2
 set comparator_pair_row {DUMMY_PL M1A M2A M2B M1B DUMMY_PR}
 
-# tail row: name, fingers, left edge; M7 follows M6's right edge
+# tail row: name, fingers, left edge
 set comparator_tail_row {
-    MTA 15 0.0
-    MTB 15 20.49
-    M6  15 40.98
+    MTA 15 20.49
+    MTB 15 40.98
 }
-set comparator_m5_x  44.2
-set comparator_m8_x  46.3
+
+# M5 and M8 beside the loads, offsets from the axis
+set comparator_m5_dx 3.22
+set comparator_m8_dx 5.32
 set comparator_m5_w  2.6
+set comparator_m7_x  49.0       ;# N-well joined to the pair's, 0.6 um from M8's ring
 
-# metal2 tracks over the pair row, offsets from its centre
-set comparator_pair_track {INN -2.32 tail -1.05 x -0.35 y 0.35 INP 2.32}
+# metal2 tracks over the pair row, offsets from its centre; INN stays on
+# the side away from y, which the riser down to the loads would cross
+set comparator_pair_track {INN 2.32 tail 1.05 x 0.35 y -0.35 INP -2.32}
 
-# metal2 tracks over the tail row, absolute
-set comparator_tail_track {VDD -0.6 drain 0.6}
+# metal2 tracks over a P row, offsets from its centre
+set comparator_row_track {VDD -0.6 drain 0.6}
 
 # metal3 risers
-set comparator_riser {VDD 34.22 tail 38.56 x 40.98 y 42.6 b 45.3}
-
-set comparator_y_track  -7.0    ;# load drain to M5 gate
-set comparator_b_gate_y 1.32    ;# over M7's gate contact
-set comparator_vss_y    -8.385  ;# bottom side of the load ring
+set comparator_riser {VDD 34.22 tail 38.56 x 40.98 y 42.6 VBP 56.0 VDD2 58.0}
 
 #------------------------------------------------------------------------------
 # Helpers
@@ -568,81 +569,70 @@ proc comparator_params {device w l nf} {
 # Cell
 #------------------------------------------------------------------------------
 
+# P unit strips alternate from VDD on the left at a 1.29 um pitch; the odd
+# ones take the row's drain track. Returns the row's right edge.
+proc comparator_p_row {name fingers left y} {
+    global comparator_row_track
+    array set track $comparator_row_track
+    set unit  [comparator_params pfet_01v8_lvt 2 1 $fingers]
+    set width [expr {1.29 * $fingers + 1.14}]
+    comparator_place sky130_fd_pr__pfet_01v8_lvt $name $unit [expr {$left + $width / 2}] $y
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set sx [expr {$left + 0.57 + 1.29 * $strip}]
+        if {$strip % 2 == 0} {
+            comparator_via1 $sx [expr {$y + $track(VDD)}]
+        } else {
+            comparator_via1 $sx [expr {$y + $track(drain)}]
+        }
+    }
+    return [expr {$left + $width}]
+}
+
 proc draw_comparator {} {
-    global comparator_axis_x comparator_pair_y comparator_load_y comparator_stage_y
-    global comparator_pair_row comparator_tail_row comparator_m5_x comparator_m5_w comparator_m8_x
-    global comparator_pair_track comparator_tail_track comparator_riser
-    global comparator_y_track comparator_b_gate_y comparator_vss_y
+    global comparator_axis_x comparator_pair_y comparator_load_y
+    global comparator_pair_row comparator_tail_row comparator_m5_dx comparator_m8_dx
+    global comparator_m5_w comparator_m7_x
+    global comparator_pair_track comparator_row_track comparator_riser
 
     load comparator
     select top cell
     delete
 
     array set pair_track $comparator_pair_track
-    array set tail_track $comparator_tail_track
+    array set row_track $comparator_row_track
     array set riser $comparator_riser
     set xa $comparator_axis_x
     set yp $comparator_pair_y
     set yl $comparator_load_y
-    set ys $comparator_stage_y
+    set ys [expr {$yl + 0.6}]          ;# M5 and M8
+    set y_track [expr {$yl - 1.4}]     ;# load drain to M5 gate
+    set vss_y [expr {$yl - 2.785}]     ;# bottom side of the load ring
+    set b_y [expr {$ys + 0.75}]
+    set yc [expr {$b_y - $row_track(drain)}]   ;# M7 and M6 row
 
     # w is a finger's width in the generator
     set pair   [comparator_params pfet_01v8_lvt 4 0.35 2]
-    set unit   [comparator_params pfet_01v8_lvt 2 1 15]
     set driver [comparator_params pfet_01v8_lvt 2 0.35 1]
     set load   [comparator_params nfet_01v8 4 0.5 1]
     set stage  [comparator_params nfet_01v8 $comparator_m5_w 0.15 1]
     set output [comparator_params nfet_01v8 0.42 0.15 1]
 
     #--------------------------------------------------------------------------
-    # Tail and second-stage load: 45 P units in one row
+    # Tail: 30 P units in one row over the pair
     #--------------------------------------------------------------------------
 
-    # Strips alternate from VDD on the left at a 1.29 um pitch; gates take
-    # VBP on the bottom contacts.
+    set row_left [lindex $comparator_tail_row 2]
     foreach {name fingers left} $comparator_tail_row {
-        dict set unit nf $fingers
-        set width [expr {1.29 * $fingers + 1.14}]
-        comparator_place sky130_fd_pr__pfet_01v8_lvt $name $unit [expr {$left + $width / 2}] 0
-        for {set strip 0} {$strip <= $fingers} {incr strip} {
-            set sx [expr {$left + 0.57 + 1.29 * $strip}]
-            if {$strip % 2 == 0} {
-                comparator_via1 $sx $tail_track(VDD)
-            } else {
-                comparator_via1 $sx $tail_track(drain)
-            }
-        }
+        set row_end [comparator_p_row $name $fingers $left 0]
     }
-    set row_end [expr {$left + $width}]
-    comparator_paint metal1 0.735 -1.475 [expr {$row_end - 0.735}] -1.155
-
-    # M7 closes the row; its top gate contact takes b, and M8 sits under it
-    set m7 [expr {$row_end + 0.89}]
-    set riser(OUT) [expr {$row_end + 2.13}]
-    comparator_place sky130_fd_pr__pfet_01v8_lvt M7 $driver $m7 0
-    set m7_source [expr {$m7 - 0.32}]
-    set m7_drain  [expr {$m7 + 0.32}]
-    comparator_via1 $m7_source $tail_track(VDD)
-    comparator_via1 $m7_drain $tail_track(drain)
-    comparator_via1 $m7 $comparator_b_gate_y
-    comparator_pad $m7 -1.475 -1.155
-
-    # row tracks
-    set b_strap [expr {$row_end + 0.13}]
-    comparator_track 0.37 [expr {$m7_source + 0.2}] $tail_track(VDD)
-    comparator_track 1.66 40.61 $tail_track(drain)
-    comparator_track 42.64 [expr {$b_strap + 0.2}] $tail_track(drain)
-    comparator_track [expr {$m7_drain - 0.2}] [expr {$riser(OUT) + 0.3}] $tail_track(drain)
-    comparator_paint metal2 [expr {$b_strap - 0.2}] $tail_track(drain) [expr {$b_strap + 0.2}] \
-        [expr {$comparator_b_gate_y + 0.2}]
-    comparator_track [expr {$b_strap - 0.2}] [expr {$m7 + 0.2}] $comparator_b_gate_y
+    comparator_paint metal1 [expr {$row_left + 0.735}] -1.475 [expr {$row_end - 0.735}] -1.155
+    comparator_track [expr {$row_left + 0.37}] [expr {$row_end - 0.37}] $row_track(VDD)
+    comparator_track [expr {$row_left + 1.66}] [expr {$row_end - 0.37}] $row_track(drain)
 
     # N-well ring to VDD along the bottom, strapped to the VDD track
-    comparator_ring 0.0 -1.83 [expr {$row_end + 1.78}] -1.83
-    foreach strap_x {20.49 40.98} {
-        comparator_via1 $strap_x -1.83
-        comparator_paint metal2 [expr {$strap_x - 0.2}] -1.83 [expr {$strap_x + 0.2}] $tail_track(VDD)
-    }
+    comparator_ring $row_left -1.83 $row_end -1.83
+    comparator_via1 $xa -1.83
+    comparator_paint metal2 [expr {$xa - 0.2}] -1.83 [expr {$xa + 0.2}] $row_track(VDD)
 
     #--------------------------------------------------------------------------
     # Input pair with dummies
@@ -683,8 +673,8 @@ proc draw_comparator {} {
     set m1_right [expr {$xa + 1.5 * 2.42}]
     set m2_left  [expr {$xa - 0.5 * 2.42}]
     set m2_right [expr {$xa + 0.5 * 2.42}]
-    set row_left  [expr {$xa - 3 * 2.42}]
-    set row_right [expr {$xa + 3 * 2.42}]
+    set pair_left  [expr {$xa - 3 * 2.42}]
+    set pair_right [expr {$xa + 3 * 2.42}]
 
     # row tracks; y runs on to its riser
     comparator_track [expr {$m1_left - 0.84}] [expr {$m1_right + 0.84}] [expr {$yp + $pair_track(tail)}]
@@ -693,10 +683,10 @@ proc draw_comparator {} {
     comparator_track [expr {$m1_left - 0.2}] [expr {$m1_right + 0.2}] [expr {$yp + $pair_track(INP)}]
     comparator_track [expr {$m2_left - 0.2}] [expr {$m2_right + 0.2}] [expr {$yp + $pair_track(INN)}]
 
-    # N-well ring to VDD along the top, down to the tail row's VDD track
-    comparator_ring $row_left [expr {$yp + 2.83}] $row_right [expr {$yp + 2.83}]
+    # N-well ring to VDD along the top, up to the tail row's VDD track
+    comparator_ring $pair_left [expr {$yp + 2.83}] $pair_right [expr {$yp + 2.83}]
     comparator_via1 $riser(VDD) [expr {$yp + 2.83}]
-    comparator_riser $riser(VDD) $tail_track(VDD) [expr {$yp + 2.83}]
+    comparator_riser $riser(VDD) $row_track(VDD) [expr {$yp + 2.83}]
 
     #--------------------------------------------------------------------------
     # Loads M3 and M4 side by side
@@ -713,7 +703,7 @@ proc draw_comparator {} {
     comparator_via1 $xa [expr {$yl + 2.32}]
 
     # M4's inner strip is y
-    comparator_via1 [expr {$m4_x - 0.395}] $comparator_y_track
+    comparator_via1 [expr {$m4_x - 0.395}] $y_track
 
     # sources to the ring sides
     set ring_left  [expr {$m3_x - 0.965}]
@@ -722,25 +712,23 @@ proc draw_comparator {} {
     comparator_paint metal1 [expr {$m4_x + 0.28}] [expr {$yl - 0.3}] [expr {$ring_right + 0.115}] [expr {$yl + 0.3}]
     comparator_ring $ring_left [expr {$yl - 2.785}] $ring_left [expr {$yl + 2.785}]
     comparator_ring $ring_right [expr {$yl - 2.785}] $ring_right [expr {$yl + 2.785}]
-    comparator_ring $ring_left $comparator_vss_y $ring_right $comparator_vss_y 0.4
+    comparator_ring $ring_left $vss_y $ring_right $vss_y 0.4
 
     #--------------------------------------------------------------------------
     # Second stage M5 and output pull-down M8
     #--------------------------------------------------------------------------
 
-    # The generator's contacts and ring follow the finger width. M5 and M8
-    # sit beside the loads so that y and b stay short.
-    set m5 $comparator_m5_x
-    set m8 $comparator_m8_x
+    # The generator's contacts and ring follow the finger width.
+    set m5 [expr {$xa + $comparator_m5_dx}]
+    set m8 [expr {$xa + $comparator_m8_dx}]
     set m5_gate [expr {$comparator_m5_w / 2 + 0.16}]
     set m5_ring [expr {$comparator_m5_w / 2 + 0.785}]
-    set b_y     [expr {$ys + 0.75}]
     comparator_place sky130_fd_pr__nfet_01v8 M5 $stage $m5 $ys
     comparator_pad $m5 [expr {$ys + $m5_gate}] [expr {$ys + $m5_gate + 0.32}]
 
     # gate down over the ring to the y track, drain strip straight to b
-    comparator_paint metal1 [expr {$m5 - 0.16}] [expr {$comparator_y_track - 0.16}] [expr {$m5 + 0.16}] [expr {$ys - $m5_gate}]
-    comparator_via1 $m5 $comparator_y_track
+    comparator_paint metal1 [expr {$m5 - 0.16}] [expr {$y_track - 0.16}] [expr {$m5 + 0.16}] [expr {$ys - $m5_gate}]
+    comparator_via1 $m5 $y_track
     comparator_via1 [expr {$m5 + 0.22}] $b_y
     comparator_paint metal1 [expr {$m5 - 0.79 - 0.115}] [expr {$ys - 0.3}] [expr {$m5 - 0.105}] [expr {$ys + 0.3}]
     comparator_ring [expr {$m5 - 0.79}] [expr {$ys - $m5_ring}] [expr {$m5 - 0.79}] [expr {$ys + $m5_ring}]
@@ -751,45 +739,81 @@ proc draw_comparator {} {
     # gate contact widened up to b, drain right to OUT
     comparator_paint metal1 [expr {$m8 - 0.16}] [expr {$ys + 0.37}] [expr {$m8 + 0.16}] [expr {$b_y + 0.16}]
     comparator_via1 $m8 $b_y
-    comparator_track [expr {$m5 + 0.02}] [expr {$m8 + 0.2}] $b_y
     set out_x [expr {$m8 + 1.3}]
     comparator_paint metal1 [expr {$m8 + 0.105}] [expr {$ys - 0.16}] [expr {$out_x + 0.16}] [expr {$ys + 0.16}]
     comparator_via1 $out_x $ys
-    comparator_track [expr {$out_x - 0.2}] [expr {$riser(OUT) + 0.3}] $ys
     comparator_paint metal1 [expr {$m8 - 0.79 - 0.115}] [expr {$ys - 0.16}] [expr {$m8 - 0.105}] [expr {$ys + 0.16}]
     comparator_ring [expr {$m8 - 0.79}] [expr {$ys - 0.995}] [expr {$m8 - 0.79}] [expr {$ys + 0.995}]
 
     # y track and VSS bus under the rings
-    comparator_track [expr {$m4_x - 0.595}] [expr {$m5 + 0.2}] $comparator_y_track
-    comparator_paint metal1 [expr {$ring_right - 0.115}] [expr {$comparator_vss_y - 0.115}] \
-        [expr {$m8 - 0.79 + 0.115}] [expr {$comparator_vss_y + 0.115}]
+    comparator_track [expr {$m4_x - 0.595}] [expr {$m5 + 0.2}] $y_track
+    comparator_paint metal1 [expr {$ring_right - 0.115}] [expr {$vss_y - 0.115}] \
+        [expr {$m8 - 0.79 + 0.115}] [expr {$vss_y + 0.115}]
     foreach side_x [list [expr {$m5 - 0.79}] [expr {$m8 - 0.79}]] {
-        comparator_paint metal1 [expr {$side_x - 0.115}] [expr {$comparator_vss_y - 0.115}] \
+        comparator_paint metal1 [expr {$side_x - 0.115}] [expr {$vss_y - 0.115}] \
             [expr {$side_x + 0.115}] [expr {$ys - 0.9}]
     }
+
+    #--------------------------------------------------------------------------
+    # Inverter pull-up M7 and second-stage load M6 in one P row
+    #--------------------------------------------------------------------------
+
+    # M7's left strip is OUT and its top gate contact takes b; M6 follows
+    # with VDD on its first strip, next to M7's source.
+    set m7 $comparator_m7_x
+    set m6_left [expr {$m7 + 0.89}]
+    comparator_place sky130_fd_pr__pfet_01v8_lvt M7 $driver $m7 $yc
+    set m6_right [comparator_p_row M6 15 $m6_left $yc]
+    comparator_via1 [expr {$m7 + 0.32}] [expr {$yc + $row_track(VDD)}]
+    comparator_via1 [expr {$m7 - 0.32}] $ys
+    comparator_via1 $m7 [expr {$yc + 1.32}]
+    comparator_pad $m7 [expr {$yc - 1.475}] [expr {$yc - 1.155}]
+    comparator_paint metal1 [expr {$m6_left + 0.735}] [expr {$yc - 1.475}] \
+        [expr {$m6_right - 0.735}] [expr {$yc - 1.155}]
+
+    # b from M5 along the row to M6's last strip, OUT from M8 to M7
+    comparator_track [expr {$m5 + 0.02}] [expr {$m6_right - 0.37}] $b_y
+    comparator_paint metal2 [expr {$m7 - 0.2}] $b_y [expr {$m7 + 0.2}] [expr {$yc + 1.32}]
+    comparator_track [expr {$out_x - 0.2}] [expr {$m7 - 0.12}] $ys
+    comparator_track [expr {$m7 + 0.12}] [expr {$m6_right - 0.37}] [expr {$yc + $row_track(VDD)}]
+
+    # The N-well meets the pair's at the corner, where two wells would need
+    # 1.27 um between them (nwell.2a).
+    comparator_paint nwell [expr {$pair_right - 0.6}] [expr {$yc + 1.4}] [expr {$m7 - 0.4}] [expr {$yp - 2.6}]
+
+    # N-well ring to VDD along the bottom
+    comparator_ring [expr {$m7 - 0.89}] [expr {$yc - 1.83}] $m6_right [expr {$yc - 1.83}]
+    comparator_via1 $m6_left [expr {$yc - 1.83}]
+    comparator_paint metal2 [expr {$m6_left - 0.2}] [expr {$yc - 1.83}] [expr {$m6_left + 0.2}] \
+        [expr {$yc + $row_track(VDD)}]
 
     #--------------------------------------------------------------------------
     # Risers
     #--------------------------------------------------------------------------
 
-    comparator_riser $riser(tail)  $tail_track(drain) [expr {$yp + $pair_track(tail)}]
-    comparator_riser $riser(x)     [expr {$yl + 2.32}] [expr {$yp + $pair_track(x)}]
-    comparator_riser $riser(y)     $comparator_y_track [expr {$yp + $pair_track(y)}]
-    comparator_riser $riser(b)     $b_y $tail_track(drain)
-    comparator_riser $riser(OUT)   $ys $tail_track(drain)
+    comparator_riser $riser(tail) $row_track(drain) [expr {$yp + $pair_track(tail)}]
+    comparator_riser $riser(x)    [expr {$yl + 2.32}] [expr {$yp + $pair_track(x)}]
+    comparator_riser $riser(y)    $y_track [expr {$yp + $pair_track(y)}]
+
+    # VBP and VDD of the M6 row from the tail row
+    comparator_via1 $riser(VBP) -1.315
+    comparator_via1 $riser(VBP) [expr {$yc - 1.315}]
+    comparator_riser $riser(VBP) -1.315 [expr {$yc - 1.315}]
+    comparator_riser $riser(VDD2) $row_track(VDD) [expr {$yc + $row_track(VDD)}]
 
     #--------------------------------------------------------------------------
     # Labels
     #--------------------------------------------------------------------------
 
-    comparator_pin VDD metal2 5.0 [expr {$tail_track(VDD) - 0.2}] 6.0 [expr {$tail_track(VDD) + 0.2}] 1
-    comparator_pin VSS metal1 40.0 [expr {$comparator_vss_y - 0.115}] 41.0 [expr {$comparator_vss_y + 0.115}] 2
+    set pin_x [expr {$row_left + 4.5}]
+    comparator_pin VDD metal2 $pin_x [expr {$row_track(VDD) - 0.2}] [expr {$pin_x + 1.0}] [expr {$row_track(VDD) + 0.2}] 1
+    comparator_pin VSS metal1 40.0 [expr {$vss_y - 0.115}] 41.0 [expr {$vss_y + 0.115}] 2
     comparator_pin INP metal2 [expr {$xa - 0.5}] [expr {$yp + $pair_track(INP) - 0.2}] \
         [expr {$xa + 0.5}] [expr {$yp + $pair_track(INP) + 0.2}] 3
     comparator_pin INN metal2 [expr {$xa - 0.5}] [expr {$yp + $pair_track(INN) - 0.2}] \
         [expr {$xa + 0.5}] [expr {$yp + $pair_track(INN) + 0.2}] 4
-    comparator_pin VBP metal1 5.0 -1.475 6.0 -1.155 5
-    comparator_pin OUT metal3 [expr {$riser(OUT) - 0.3}] -2.5 [expr {$riser(OUT) + 0.3}] -1.5 6
+    comparator_pin VBP metal1 $pin_x -1.475 [expr {$pin_x + 1.0}] -1.155 5
+    comparator_pin OUT metal2 [expr {$out_x + 0.2}] [expr {$ys - 0.2}] [expr {$out_x + 1.0}] [expr {$ys + 0.2}] 6
     comparator_pin tail metal2 [expr {$xa - 0.5}] [expr {$yp + $pair_track(tail) - 0.2}] \
         [expr {$xa + 0.5}] [expr {$yp + $pair_track(tail) + 0.2}]
 }
