@@ -736,12 +736,9 @@ proc draw_comparator {} {
     comparator_place sky130_fd_pr__nfet_01v8 M8 $output $m8 $ys
     comparator_pad $m8 [expr {$ys - 0.69}] [expr {$ys - 0.37}]
 
-    # gate contact widened up to b, drain right to OUT
+    # gate contact widened up to b; the drain goes right to M7 on metal1
     comparator_paint metal1 [expr {$m8 - 0.16}] [expr {$ys + 0.37}] [expr {$m8 + 0.16}] [expr {$b_y + 0.16}]
     comparator_via1 $m8 $b_y
-    set out_x [expr {$m8 + 1.3}]
-    comparator_paint metal1 [expr {$m8 + 0.105}] [expr {$ys - 0.16}] [expr {$out_x + 0.16}] [expr {$ys + 0.16}]
-    comparator_via1 $out_x $ys
     comparator_paint metal1 [expr {$m8 - 0.79 - 0.115}] [expr {$ys - 0.16}] [expr {$m8 - 0.105}] [expr {$ys + 0.16}]
     comparator_ring [expr {$m8 - 0.79}] [expr {$ys - 0.995}] [expr {$m8 - 0.79}] [expr {$ys + 0.995}]
 
@@ -765,16 +762,17 @@ proc draw_comparator {} {
     comparator_place sky130_fd_pr__pfet_01v8_lvt M7 $driver $m7 $yc
     set m6_right [comparator_p_row M6 15 $m6_left $yc]
     comparator_via1 [expr {$m7 + 0.32}] [expr {$yc + $row_track(VDD)}]
-    comparator_via1 [expr {$m7 - 0.32}] $ys
     comparator_via1 $m7 [expr {$yc + 1.32}]
     comparator_pad $m7 [expr {$yc - 1.475}] [expr {$yc - 1.155}]
     comparator_paint metal1 [expr {$m6_left + 0.735}] [expr {$yc - 1.475}] \
         [expr {$m6_right - 0.735}] [expr {$yc - 1.155}]
 
-    # b from M5 along the row to M6's last strip, OUT from M8 to M7
+    # b from M5 along the row to M6's last strip. OUT stays on metal1 from
+    # M8's drain to M7's, under b, because every fF between them counts
+    # about ten times through the inverter's gain.
     comparator_track [expr {$m5 + 0.02}] [expr {$m6_right - 0.37}] $b_y
     comparator_paint metal2 [expr {$m7 - 0.2}] $b_y [expr {$m7 + 0.2}] [expr {$yc + 1.32}]
-    comparator_track [expr {$out_x - 0.2}] [expr {$m7 - 0.12}] $ys
+    comparator_paint metal1 [expr {$m8 + 0.105}] [expr {$ys - 0.16}] [expr {$m7 - 0.2}] [expr {$ys + 0.16}]
     comparator_track [expr {$m7 + 0.12}] [expr {$m6_right - 0.37}] [expr {$yc + $row_track(VDD)}]
 
     # The N-well meets the pair's at the corner, where two wells would need
@@ -813,7 +811,7 @@ proc draw_comparator {} {
     comparator_pin INN metal2 [expr {$xa - 0.5}] [expr {$yp + $pair_track(INN) - 0.2}] \
         [expr {$xa + 0.5}] [expr {$yp + $pair_track(INN) + 0.2}] 4
     comparator_pin VBP metal1 $pin_x -1.475 [expr {$pin_x + 1.0}] -1.155 5
-    comparator_pin OUT metal2 [expr {$out_x + 0.2}] [expr {$ys - 0.2}] [expr {$out_x + 1.0}] [expr {$ys + 0.2}] 6
+    comparator_pin OUT metal1 [expr {$m8 + 1.0}] [expr {$ys - 0.16}] [expr {$m8 + 1.6}] [expr {$ys + 0.16}] 6
     comparator_pin tail metal2 [expr {$xa - 0.5}] [expr {$yp + $pair_track(tail) - 0.2}] \
         [expr {$xa + 0.5}] [expr {$yp + $pair_track(tail) + 0.2}]
 }
