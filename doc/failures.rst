@@ -416,3 +416,56 @@ the fix that was kept. Figures name the bench and corner that gave them.
    judged on dac_monotonic (trim_dac bench, seconds), and its move of the
    model's V_th(32) from 0.4998 to 0.3788 V stands in the patch's text
    (trim_dac bench, tt, schematic).
+
+
+8. Membrane and comparator layout
+=================================
+
+8.1 Membrane load above its share with metal4 straps
+   With one 2 um column of MIM contacts under a metal4 strap in each unit,
+   in place of the full metal4 plate, the load beyond the MIM falls from
+   111.1 to 112.8 fF to 38.8 to 40.5 fF (membrane bench, three corners,
+   extracted), still against 20 fF. What remains is the straps' own
+   overlap and edges over the plate (84 aF/um2 and 70.5 aF/um of edge in
+   the kit's extraction rules), the VMEM route and the switch's junctions.
+   A 1.2 um column saves only 4 fF more, so the 2 um column is kept and the
+   row stays pending as a fault of the extraction.
+
+8.2 N-well spacing at the folded comparator's corner
+   The first cut of the folded comparator broke nwell.2a (KLayout and
+   Magic) and hvi.5 (Magic), because the N-well of the M7 and M6 row came
+   0.66 um from the pair's at one corner. Moving the row 1.3 um to the
+   right cleared it but lengthened b and cost 0.1 ns of lag at ss_cold.
+   Both wells are on VDD, so a patch of N-well now joins them at the
+   corner, and M7 stands 0.7 um closer to M8 than in the first cut.
+
+8.3 Comparator lag over 4 ns after the fold
+   The drawn comparator lagged 4.82, 5.59 and 3.95 ns at tt, ss_cold and
+   ff_hot (comparator bench, extracted) against 4 ns. Four passes were
+   made, each measured at tt and ss_cold.
+
+   - The tail row went above the pair and the loads below it, with M5 and
+     M8 beside the loads and M7 and M6 in a row of their own beside M8.
+     x and y no longer cross a P row, and b runs straight from M5 into M6.
+     The coupling from y to b fell from 0.34 to 0.10 fF, and the lag read
+     4.61 and 5.24 ns.
+   - The two N-wells were joined (8.2) and M7 moved 0.7 um closer, which
+     gave 4.56 and 5.19 ns.
+   - OUT went on metal1 from M8's drain to M7's, away from the b track.
+     OUT to b fell from 0.32 to 0.23 fF, and the lag to 4.49 and 5.10 ns
+     (3.73 ns at ff_hot). Each 0.1 fF there costs about 0.1 ns through the
+     inverter's gain.
+   - b on metal3 over M6 was tried on an extraction of the M6 row alone.
+     b to VDD fell from 3.68 to 2.91 fF but b to the substrate rose from
+     0.57 to 1.28 fF, so it was not kept. Loads and M5 with two fingers
+     on a shared drain gained 0.05 ns each in a netlist trial and were not
+     kept, because the loads set the offset.
+
+   What remains is mostly coupling that the extraction adds inside the
+   devices. The M6 row alone gives 7.9 fF of the 10.8 fF on b (strip to
+   strip, strip to the 1 um gates and to the ring), and the strips of the
+   pair and the loads give most of the 6.7 fF on y. The final netlist with
+   no wiring capacitance on b and y reads 3.50 ns at ss_cold. Closing the
+   row needs a change of the circuit at b and y, which the layout alone
+   cannot give. The offset sigma reads 7.62 mV (comparator_offset, 30
+   seeds, tt) and the supply at most 38.7 uA (ff_hot).
