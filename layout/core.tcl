@@ -371,7 +371,7 @@ proc draw_membrane {} {
     # 2 x 2 MIM square centred on the origin, tops and bottoms joined. Each
     # top plate is contacted by one 2 um column of MIM contacts under a
     # metal4 strap, because the extraction counts metal4 over the plate as
-    # load on VMEM (84 aF/um2); a full plate cost about 70 fF more.
+    # load on VMEM (84 aF/um2). A full plate cost about 70 fF more.
     set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
     dict set params w    15.62
     dict set params l    15.62
@@ -468,17 +468,17 @@ set comparator_tail_row {
 set comparator_m5_dx 3.22
 set comparator_m8_dx 5.32
 set comparator_m5_w  2.6
-set comparator_m7_x  49.0       ;# N-well joined to the pair's, 0.6 um from M8's ring
+set comparator_m7_x  49.0       ;# N-well joined to the pair's
 
-# metal2 tracks over the pair row, offsets from its centre; INN stays on
-# the side away from y, which the riser down to the loads would cross
+# metal2 tracks over the pair row, offsets from its centre. INN lies on the
+# side away from the loads, so that the y riser does not cross it.
 set comparator_pair_track {INN 2.32 tail 1.05 x 0.35 y -0.35 INP -2.32}
 
 # metal2 tracks over a P row, offsets from its centre
 set comparator_row_track {VDD -0.6 drain 0.6}
 
 # metal3 risers
-set comparator_riser {VDD 34.22 tail 38.56 x 40.98 y 42.6 VBP 56.0 VDD2 58.0}
+set comparator_riser {VDD 34.22 tail 38.56 x 40.98 y 42.6 M6_VBP 56.0 M6_VDD 58.0}
 
 #------------------------------------------------------------------------------
 # Helpers
@@ -569,8 +569,8 @@ proc comparator_params {device w l nf} {
 # Cell
 #------------------------------------------------------------------------------
 
-# P unit strips alternate from VDD on the left at a 1.29 um pitch; the odd
-# ones take the row's drain track. Returns the row's right edge.
+# P unit strips alternate from VDD on the left at a 1.29 um pitch, and the
+# odd ones take the row's drain track. Returns the row's right edge.
 proc comparator_p_row {name fingers left y} {
     global comparator_row_track
     array set track $comparator_row_track
@@ -736,7 +736,7 @@ proc draw_comparator {} {
     comparator_place sky130_fd_pr__nfet_01v8 M8 $output $m8 $ys
     comparator_pad $m8 [expr {$ys - 0.69}] [expr {$ys - 0.37}]
 
-    # gate contact widened up to b; the drain goes right to M7 on metal1
+    # gate contact widened up to b
     comparator_paint metal1 [expr {$m8 - 0.16}] [expr {$ys + 0.37}] [expr {$m8 + 0.16}] [expr {$b_y + 0.16}]
     comparator_via1 $m8 $b_y
     comparator_paint metal1 [expr {$m8 - 0.79 - 0.115}] [expr {$ys - 0.16}] [expr {$m8 - 0.105}] [expr {$ys + 0.16}]
@@ -794,10 +794,10 @@ proc draw_comparator {} {
     comparator_riser $riser(y)    $y_track [expr {$yp + $pair_track(y)}]
 
     # VBP and VDD of the M6 row from the tail row
-    comparator_via1 $riser(VBP) -1.315
-    comparator_via1 $riser(VBP) [expr {$yc - 1.315}]
-    comparator_riser $riser(VBP) -1.315 [expr {$yc - 1.315}]
-    comparator_riser $riser(VDD2) $row_track(VDD) [expr {$yc + $row_track(VDD)}]
+    comparator_via1 $riser(M6_VBP) -1.315
+    comparator_via1 $riser(M6_VBP) [expr {$yc - 1.315}]
+    comparator_riser $riser(M6_VBP) -1.315 [expr {$yc - 1.315}]
+    comparator_riser $riser(M6_VDD) $row_track(VDD) [expr {$yc + $row_track(VDD)}]
 
     #--------------------------------------------------------------------------
     # Labels
