@@ -441,8 +441,8 @@ the fix that was kept. Figures name the bench and corner that gave them.
 
 8.3 Comparator lag over 4 ns after the fold
    The drawn comparator lagged 4.82, 5.59 and 3.95 ns at tt, ss_cold and
-   ff_hot (comparator bench, extracted) against 4 ns. Four passes were
-   made, each measured at tt and ss_cold.
+   ff_hot (comparator bench, extracted) against 4 ns. The passes below were
+   made in turn, with the lag given at tt and ss_cold.
 
    - The tail row went above the pair and the loads below it, with M5 and
      M8 beside the loads and M7 and M6 in a row of their own beside M8.
@@ -460,6 +460,10 @@ the fix that was kept. Figures name the bench and corner that gave them.
      0.57 to 1.28 fF, so it was not kept. Loads and M5 with two fingers
      on a shared drain gained 0.05 ns each in a netlist trial and were not
      kept, because the loads set the offset.
+   - Two more routes gave no change of lag. The y riser between the two M2
+     units, clear of their gate bars, took INN to y from 0.66 to 0.63 fF
+     but x to y from 1.17 to 1.36 fF. OUT dropped 0.6 um below b on its
+     way to M7 kept OUT to b at 0.23 fF and broke met1.2 at M8.
 
    What remains is mostly coupling that the extraction adds inside the
    devices. The M6 row alone gives 7.9 fF of the 10.8 fF on b (strip to
