@@ -418,9 +418,9 @@ the fix that was kept. Figures name the bench and corner that gave them.
    (trim_dac bench, tt, schematic).
 
 8. Synapse weight
-=================
+==========
 
-8.1 Off slices slowed the start-up past 14 us
+9.1 Off slices slowed the start-up past 14 us
    The first sliced synapse kept the mirror's 6/12 units and gave every
    slice two 25/2 cascode half units, so the enabled gate area at weight 1
    equalled the 1:1 mirror's. synapse_startup then read 14.2 us at ss_cold
@@ -431,14 +431,14 @@ the fix that was kept. Figures name the bench and corner that gave them.
    netlist brought it back to 6.9 us (3 us from their mirror gates, 4.6 us
    from their cascode gates).
 
-8.2 Source pull-downs did not help
+9.2 Source pull-downs did not help
    The floating sources of an off slice were first taken for the cause,
    with charge from the supply ramp keeping slices 2 and 3 conducting.
    nfet pull-downs on each switched slice's sources, and then on its
    drains, left the settling time unchanged (14.39 and 14.40 us), so they
    were removed.
 
-8.3 Smaller units traded matching for start-up
+9.3 Smaller units traded matching for start-up
    Mirror units of 5/10 and cascode half units of 20/1.6 at the same W/L
    met start-up (6.6 us) but read 1.96 % on matching at 30 seeds
    (schematic). Matching follows the mirror area alone (a 25/2 cascode
@@ -451,15 +451,72 @@ the fix that was kept. Figures name the bench and corner that gave them.
    because Magic renumbers the extracted devices and each one then takes
    another draw.
 
-8.4 Header and mirror N-wells too close
+9.4 Header and mirror N-wells too close
    The header row was first placed with its guard ring 0.6 um below the
    mirror's, and the two wells stayed separate at the row ends, which broke
    nwell.2a (1.27 um) and Magic's hvi.5. One N-well is drawn over the gap,
    1.6 um past the header row on both sides.
 
-8.5 Leakage replica of the wrong size
+9.5 Leakage replica of the wrong size
    The weight bench first measured the off slices with a replica of the
    1:1 mirror's 50/2 cascode. Run on the planted decoder swap, where
    slice 2 is on and carries 500 nA, it read 282 nA. The replica is now
    one 25/1 device of four fingers, the two 12.5/1 half units of a slice,
    and reads 500.8 nA there.
+=======
+
+9. Membrane and comparator layout
+=================================
+
+9.1 Membrane load above its share with metal4 straps
+   With one 2 um column of MIM contacts under a metal4 strap in each unit,
+   in place of the full metal4 plate, the load beyond the MIM falls from
+   111.1 to 112.8 fF to 38.8 to 40.5 fF (membrane bench, three corners,
+   extracted), still against 20 fF. What remains is the straps' own
+   overlap and edges over the plate (84 aF/um2 and 70.5 aF/um of edge in
+   the kit's extraction rules), the VMEM route and the switch's junctions.
+   A 1.2 um column saves only 4 fF more, so the 2 um column is kept and the
+   row stays pending as a fault of the extraction.
+
+9.2 N-well spacing at the folded comparator's corner
+   The first cut of the folded comparator broke nwell.2a (KLayout and
+   Magic) and hvi.5 (Magic), because the N-well of the M7 and M6 row came
+   0.66 um from the pair's at one corner. Moving the row 1.3 um to the
+   right cleared it but lengthened b and cost 0.1 ns of lag at ss_cold.
+   Both wells are on VDD, so a patch of N-well now joins them at the
+   corner, and M7 stands 0.7 um closer to M8 than in the first cut.
+
+9.3 Comparator lag over 4 ns after the fold
+   The drawn comparator lagged 4.82, 5.59 and 3.95 ns at tt, ss_cold and
+   ff_hot (comparator bench, extracted) against 4 ns. The passes below were
+   made in turn, with the lag given at tt and ss_cold.
+
+   - The tail row went above the pair and the loads below it, with M5 and
+     M8 beside the loads and M7 and M6 in a row of their own beside M8.
+     x and y no longer cross a P row, and b runs straight from M5 into M6.
+     The coupling from y to b fell from 0.34 to 0.10 fF, and the lag read
+     4.61 and 5.24 ns.
+   - The two N-wells were joined (9.2) and M7 moved 0.7 um closer, which
+     gave 4.56 and 5.19 ns.
+   - OUT went on metal1 from M8's drain to M7's, away from the b track.
+     OUT to b fell from 0.32 to 0.23 fF, and the lag to 4.49 and 5.10 ns
+     (3.73 ns at ff_hot). Each 0.1 fF there costs about 0.1 ns through the
+     inverter's gain.
+   - b on metal3 over M6 was tried on an extraction of the M6 row alone.
+     b to VDD fell from 3.68 to 2.91 fF but b to the substrate rose from
+     0.57 to 1.28 fF, so it was not kept. Loads and M5 with two fingers
+     on a shared drain gained 0.05 ns each in a netlist trial and were not
+     kept, because the loads set the offset.
+   - Two more routes gave no change of lag. The y riser between the two M2
+     units, clear of their gate bars, took INN to y from 0.66 to 0.63 fF
+     but x to y from 1.17 to 1.36 fF. OUT dropped 0.6 um below b on its
+     way to M7 kept OUT to b at 0.23 fF and broke met1.2 at M8.
+
+   What remains is mostly coupling that the extraction adds inside the
+   devices. The M6 row alone gives 7.9 fF of the 10.8 fF on b (strip to
+   strip, strip to the 1 um gates and to the ring), and the strips of the
+   pair and the loads give most of the 6.7 fF on y. The final netlist with
+   no wiring capacitance on b and y reads 3.50 ns at ss_cold. Closing the
+   row needs a change of the circuit at b and y, which the layout alone
+   cannot give. The offset sigma reads 7.62 mV (comparator_offset, 30
+   seeds, tt) and the supply at most 38.7 uA (ff_hot).
