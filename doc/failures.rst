@@ -418,9 +418,9 @@ the fix that was kept. Figures name the bench and corner that gave them.
    (trim_dac bench, tt, schematic).
 
 8. Synapse weight
-==========
+=================
 
-9.1 Off slices slowed the start-up past 14 us
+8.1 Off slices slowed the start-up past 14 us
    The first sliced synapse kept the mirror's 6/12 units and gave every
    slice two 25/2 cascode half units, so the enabled gate area at weight 1
    equalled the 1:1 mirror's. synapse_startup then read 14.2 us at ss_cold
@@ -431,14 +431,14 @@ the fix that was kept. Figures name the bench and corner that gave them.
    netlist brought it back to 6.9 us (3 us from their mirror gates, 4.6 us
    from their cascode gates).
 
-9.2 Source pull-downs did not help
+8.2 Source pull-downs did not help
    The floating sources of an off slice were first taken for the cause,
    with charge from the supply ramp keeping slices 2 and 3 conducting.
    nfet pull-downs on each switched slice's sources, and then on its
    drains, left the settling time unchanged (14.39 and 14.40 us), so they
    were removed.
 
-9.3 Smaller units traded matching for start-up
+8.3 Smaller units traded matching for start-up
    Mirror units of 5/10 and cascode half units of 20/1.6 at the same W/L
    met start-up (6.6 us) but read 1.96 % on matching at 30 seeds
    (schematic). Matching follows the mirror area alone (a 25/2 cascode
@@ -451,19 +451,18 @@ the fix that was kept. Figures name the bench and corner that gave them.
    because Magic renumbers the extracted devices and each one then takes
    another draw.
 
-9.4 Header and mirror N-wells too close
+8.4 Header and mirror N-wells too close
    The header row was first placed with its guard ring 0.6 um below the
    mirror's, and the two wells stayed separate at the row ends, which broke
    nwell.2a (1.27 um) and Magic's hvi.5. One N-well is drawn over the gap,
    1.6 um past the header row on both sides.
 
-9.5 Leakage replica of the wrong size
+8.5 Leakage replica of the wrong size
    The weight bench first measured the off slices with a replica of the
    1:1 mirror's 50/2 cascode. Run on the planted decoder swap, where
    slice 2 is on and carries 500 nA, it read 282 nA. The replica is now
    one 25/1 device of four fingers, the two 12.5/1 half units of a slice,
    and reads 500.8 nA there.
-=======
 
 9. Membrane and comparator layout
 =================================
