@@ -5,8 +5,9 @@
 
 xdut vdd 0 in out weight1 weight0 synapse
 
-* weight code from logic buffers, 01 to start
-vweight1 weight1_drive 0 0
+* weight code from logic buffers, 01 to start. In the transient WEIGHT1
+* rises at 1 us with a 100 ps edge.
+vweight1 weight1_drive 0 dc 0 pwl(0 0 1u 0 1.0001u {vdd})
 rweight1 weight1_drive weight1 1k
 vweight0 weight0_drive 0 {vdd}
 rweight0 weight0_drive weight0 1k
@@ -118,6 +119,17 @@ end
 echo "leakage_1u_na = $&leakage_1u_na"
 echo "leakage_100n_na = $&leakage_100n_na"
 echo "weight_leakage_na = $&weight_leakage_na"
+
+* settling of a change from 01 to 11 at 1 uA, to 1 % of the final output
+alter vweight1 dc = 0
+alter vweight0 dc = $supply
+alter ipixel dc = 1u
+tran 1n 5u
+meas tran out_final find i(vout) at=4.9u
+let settle_error = abs(i(vout) / out_final - 1)
+meas tran settled when settle_error=0.01 fall=last
+let weight_settle_ns = (settled - 1u) * 1e9
+echo "weight_settle_ns = $&weight_settle_ns"
 .endc
 
 .end
