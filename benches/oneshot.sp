@@ -81,6 +81,7 @@ meas tran thi    when v(vmem)=0.4 rise=1 td=tfall
 meas tran tmlo   when v(mim)=0.1 rise=1
 meas tran tmhi   when v(mim)=0.4 rise=1
 let td_10u = (tfall - tcross) * 1e9
+let lost_10u = td_10u * 10
 let vmem_after_reset = vend * 1000
 let vmem_start = vlow * 1000
 let c_vmem = 10u * (thi - tlo) / 0.3
@@ -89,6 +90,8 @@ let extra_load = (c_vmem - c_mim) * 1e15
 let c_mim_pf = c_mim * 1e12
 let c_vmem_pf = c_vmem * 1e12
 echo "td_10u_ns = $&td_10u"
+echo "lost_charge_10u_fc = $&lost_10u"
+set lost10 = "$&lost_10u"
 echo "vmem_after_reset_mv = $&vmem_after_reset"
 echo "vmem_start_mv = $&vmem_start"
 echo "c_mim_pf = $&c_mim_pf"
@@ -156,8 +159,10 @@ echo "lost_charge_100n_fc = $&lost_100n"
 * Change of lost charge against 2 uA
 *------------------------------------------------------------------------------
 
+let change_10u = $lost10 - $lost2
 let change_5u = $lost5 - $lost2
 let change_100n = lost_100n - $lost2
+echo "lost_charge_change_10u_fc = $&change_10u"
 echo "lost_charge_change_5u_fc = $&change_5u"
 echo "lost_charge_change_100n_fc = $&change_100n"
 

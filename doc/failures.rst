@@ -416,3 +416,57 @@ the fix that was kept. Figures name the bench and corner that gave them.
    judged on dac_monotonic (trim_dac bench, seconds), and its move of the
    model's V_th(32) from 0.4998 to 0.3788 V stands in the patch's text
    (trim_dac bench, tt, schematic).
+
+8. Leak cell
+============
+
+8.1 Floating sources under the bit switches
+   The first leak cell switched each sink's source to VSS. With its switch
+   open, the source of an off unit rose to VMEM at the operating point, so
+   the unit sat in its linear region and its channel loaded VMEM: 167 fF
+   at code 000 against the 10 fF budget (leak bench, tt, 0.25 V). The bits
+   now switch the unit gates between the local bias and VSS, so only the
+   unit drains touch VMEM.
+
+8.2 Stacked reference copy lost to body effect
+   A reference of nine 2/1 lvt copies of the bias diode in series, bodies
+   at VDD, gave 83 nA instead of 111 nA at tt, because the upper devices
+   carry body effect. Stacks with each body on its own source would need
+   nine wells. One 2.5/7.5 lvt device gives 107 nA within 1 % over tt,
+   ss_cold and ff_hot.
+
+8.3 Finger count in the unit ratio
+   With the 20 and 40 nA sinks drawn as two- and four-finger devices and
+   the diode as ten fingers, the single-finger 10 nA unit read 4 % above
+   a finger of the others at ff_hot. Every unit is now the same
+   single-finger device, repeated by mult.
+
+8.4 Load of 1/10 units
+   Units of 1 um by 10 um put 9.4 fF on VMEM at ff_hot with all bits on,
+   too close to the 10 fF budget for the wiring still to come. Units of
+   0.7 um by 7 um keep the ratio and give 5.7 fF.
+
+9. One-shot dead time
+=====================
+
+9.1 Width trip set by the pfet threshold
+   The falling width ramp was read by an inverter whose pfet_01v8 could not
+   turn on until the ramp fell below VDD - |Vtp|. The trip moved from
+   0.58 V (sf, -40 C, 1.62 V) to 1.10 V (fs, 85 C, 1.98 V), so the ramp was
+   longest where the gates were slowest and RST spanned 0.98 to 2.03 ns
+   over the crossings.
+
+9.2 Starve current off its ratio
+   An lvt detector of 0.42/0.35 (then 0.42/1) against a 2 um nfet reversed
+   the trip's drift, but RST still spanned 1.69 to 2.22 ns (2.09 to
+   2.95 ns). The 8 uA starve source, eight nfet units on VBN, carried
+   11.6 uA at ss_cold and 14.8 uA at fs, 85 C, 1.98 V during the ramp,
+   because VBN passes through a second mirror and is kicked by the switch.
+   The ramp now rises from eight lvt P units on VBP, which copy the IBIAS
+   diode directly, through a pfet switch on latchb.
+
+9.3 Three series pfets in the latch
+   With widthedge added as a third input of the reset gate beside hold,
+   the three series pfets slowed the rise of latch by 0.05 ns at ss_cold.
+   Hold was dropped from that gate, because widthedge now stays high until
+   latchb rises and so covers the re-arm.

@@ -17,7 +17,7 @@ C {devices/iopin.sym} 40 -1030 0 0 {name=p7 lab=SPIKE}
 T {set: latchb = not ((COMP and armed) or latch)} 100 -1000 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 200 -900 0 0 {name=MS1
 L=0.15
-W=2
+W=0.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -71,7 +71,7 @@ C {devices/lab_pin.sym} 320 -810 0 0 {name=l11 lab=setp}
 C {devices/lab_pin.sym} 320 -780 0 0 {name=l12 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -650 0 0 {name=MS4
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,7 +89,7 @@ C {devices/lab_pin.sym} 220 -620 0 0 {name=l15 lab=setn}
 C {devices/lab_pin.sym} 220 -650 0 0 {name=l16 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 200 -550 0 0 {name=MS5
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -123,28 +123,11 @@ C {devices/lab_pin.sym} 420 -680 0 0 {name=l21 lab=latchb}
 C {devices/lab_pin.sym} 380 -650 0 0 {name=l22 lab=latch}
 C {devices/lab_pin.sym} 420 -620 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 420 -650 0 0 {name=l24 lab=VSS}
-T {reset: latch = not (hold or latchb)} 600 -1000 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 700 -900 0 0 {name=MR1
-L=0.15
-W=2
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 720 -870 0 0 {name=l25 lab=resetp}
-C {devices/lab_pin.sym} 680 -900 0 0 {name=l26 lab=hold}
-C {devices/lab_pin.sym} 720 -930 0 0 {name=l27 lab=VDD}
-C {devices/lab_pin.sym} 720 -900 0 0 {name=l28 lab=VDD}
+T {reset: latch = not (widthedge or latchb)} 600 -1000 0 0 0.25 0.25 {}
+T {hold needs no input here: widthedge stays high until latchb rises} 600 -970 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -780 0 0 {name=MR2
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -158,26 +141,8 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 720 -750 0 0 {name=l29 lab=latch}
 C {devices/lab_pin.sym} 680 -780 0 0 {name=l30 lab=latchb}
-C {devices/lab_pin.sym} 720 -810 0 0 {name=l31 lab=resetp}
+C {devices/lab_pin.sym} 720 -810 0 0 {name=l31 lab=resetq}
 C {devices/lab_pin.sym} 720 -780 0 0 {name=l32 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 700 -650 0 0 {name=MR3
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 720 -680 0 0 {name=l33 lab=latch}
-C {devices/lab_pin.sym} 680 -650 0 0 {name=l34 lab=hold}
-C {devices/lab_pin.sym} 720 -620 0 0 {name=l35 lab=VSS}
-C {devices/lab_pin.sym} 720 -650 0 0 {name=l36 lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 900 -650 0 0 {name=MR4
 L=0.15
 W=0.5
@@ -199,7 +164,7 @@ C {devices/lab_pin.sym} 920 -650 0 0 {name=l40 lab=VSS}
 T {output drivers} 1100 -1000 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1200 -900 0 0 {name=MB1
 L=0.15
-W=3
+W=4
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -217,7 +182,7 @@ C {devices/lab_pin.sym} 1220 -930 0 0 {name=l43 lab=VDD}
 C {devices/lab_pin.sym} 1220 -900 0 0 {name=l44 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 -780 0 0 {name=MB2
 L=0.15
-W=1.5
+W=2.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -306,8 +271,26 @@ C {devices/lab_pin.sym} 1720 -810 0 0 {name=l61 lab=SPIKE}
 C {devices/lab_pin.sym} 1680 -780 0 0 {name=l62 lab=resetb}
 C {devices/lab_pin.sym} 1720 -750 0 0 {name=l63 lab=VSS}
 C {devices/lab_pin.sym} 1720 -780 0 0 {name=l64 lab=VSS}
-T {pulse width: starved fall of widthdel} 100 -450 0 0 0.25 0.25 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -350 0 0 {name=MW1
+T {pulse width: starved rise of widthdel from latchb, one stage ahead of latch} 100 -450 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8.sym} 200 -350 0 0 {name=MW1
+L=0.5
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 -320 0 0 {name=l65 lab=VSS}
+C {devices/lab_pin.sym} 180 -350 0 0 {name=l66 lab=latchb}
+C {devices/lab_pin.sym} 220 -380 0 0 {name=l67 lab=widthdel}
+C {devices/lab_pin.sym} 220 -350 0 0 {name=l68 lab=VSS}
+C {sky130_fd_pr/pfet_01v8.sym} 200 -230 0 0 {name=MW2
 L=0.15
 W=1
 nf=1
@@ -321,31 +304,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -320 0 0 {name=l65 lab=widthdel}
-C {devices/lab_pin.sym} 180 -350 0 0 {name=l66 lab=latch}
-C {devices/lab_pin.sym} 220 -380 0 0 {name=l67 lab=VDD}
-C {devices/lab_pin.sym} 220 -350 0 0 {name=l68 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -230 0 0 {name=MW2
-L=0.15
-W=1
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {devices/lab_pin.sym} 220 -260 0 0 {name=l69 lab=widthdel}
-C {devices/lab_pin.sym} 180 -230 0 0 {name=l70 lab=latch}
-C {devices/lab_pin.sym} 220 -200 0 0 {name=l71 lab=widthsrc}
-C {devices/lab_pin.sym} 220 -230 0 0 {name=l72 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -130 0 0 {name=MW3
+C {devices/lab_pin.sym} 220 -260 0 0 {name=l69 lab=widthsrc}
+C {devices/lab_pin.sym} 180 -230 0 0 {name=l70 lab=latchb}
+C {devices/lab_pin.sym} 220 -200 0 0 {name=l71 lab=widthdel}
+C {devices/lab_pin.sym} 220 -230 0 0 {name=l72 lab=VDD}
+C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -130 0 0 {name=MW3
 L=1
-W=8
+W=16
 nf=8
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -354,17 +319,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=pfet_01v8_lvt
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 220 -160 0 0 {name=l73 lab=widthsrc}
-C {devices/lab_pin.sym} 180 -130 0 0 {name=l74 lab=VBN}
-C {devices/lab_pin.sym} 220 -100 0 0 {name=l75 lab=VSS}
-C {devices/lab_pin.sym} 220 -130 0 0 {name=l76 lab=VSS}
-T {8 N units, 8 uA on about 17 fF: RST 1.2 to 1.7 ns over the corners} 260 -150 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 220 -160 0 0 {name=l73 lab=VDD}
+C {devices/lab_pin.sym} 180 -130 0 0 {name=l74 lab=VBP}
+C {devices/lab_pin.sym} 220 -100 0 0 {name=l75 lab=widthsrc}
+C {devices/lab_pin.sym} 220 -130 0 0 {name=l76 lab=VDD}
+T {8 P units on VBP: 8 uA copied straight from the IBIAS diode, so the slope holds over the corners} 260 -150 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 450 -230 0 0 {name=MCW
-L=1.4
-W=1.4
+L=1.03
+W=1.03
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -381,6 +346,7 @@ C {devices/lab_pin.sym} 430 -230 0 0 {name=l202 lab=widthdel}
 C {devices/lab_pin.sym} 470 -200 0 0 {name=l203 lab=VSS}
 C {devices/lab_pin.sym} 470 -230 0 0 {name=l204 lab=VSS}
 T {gate oxide, not MIM: its corner shift runs against the gate delays} 500 -260 0 0 0.25 0.25 {}
+T {1.06 um2 gives 1.03 ns of RST at sf, 85 C, 1.62 V, the shortest crossing} 500 -290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 650 -350 0 0 {name=MQ1
 L=0.15
 W=2
@@ -395,13 +361,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 670 -320 0 0 {name=l79 lab=widthedge}
+C {devices/lab_pin.sym} 670 -320 0 0 {name=l79 lab=widthtrip}
 C {devices/lab_pin.sym} 630 -350 0 0 {name=l80 lab=widthdel}
 C {devices/lab_pin.sym} 670 -380 0 0 {name=l81 lab=VDD}
 C {devices/lab_pin.sym} 670 -350 0 0 {name=l82 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 650 -230 0 0 {name=MQ2
-L=0.15
-W=0.5
+L=1
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -413,7 +379,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 670 -260 0 0 {name=l83 lab=widthedge}
+C {devices/lab_pin.sym} 670 -260 0 0 {name=l83 lab=widthtrip}
 C {devices/lab_pin.sym} 630 -230 0 0 {name=l84 lab=widthdel}
 C {devices/lab_pin.sym} 670 -200 0 0 {name=l85 lab=VSS}
 C {devices/lab_pin.sym} 670 -230 0 0 {name=l86 lab=VSS}
@@ -452,13 +418,13 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l91 lab=holddel}
-C {devices/lab_pin.sym} 980 -330 0 0 {name=l92 lab=widthdone}
+C {devices/lab_pin.sym} 980 -330 0 0 {name=l92 lab=widthedge}
 C {devices/lab_pin.sym} 1020 -360 0 0 {name=l93 lab=holdsrc}
 C {devices/lab_pin.sym} 1020 -330 0 0 {name=l94 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 -200 0 0 {name=MH3
 L=0.15
-W=4
-nf=2
+W=2
+nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -470,10 +436,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -230 0 0 {name=l95 lab=holddel}
-C {devices/lab_pin.sym} 980 -200 0 0 {name=l96 lab=widthdone}
+C {devices/lab_pin.sym} 980 -200 0 0 {name=l96 lab=widthedge}
 C {devices/lab_pin.sym} 1020 -170 0 0 {name=l97 lab=VSS}
 C {devices/lab_pin.sym} 1020 -200 0 0 {name=l98 lab=VSS}
-T {empties holddel within the short widthdone pulse} 1060 -220 0 0 0.25 0.25 {}
+T {empties holddel while widthedge is high} 1060 -220 0 0 0.25 0.25 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1250 -230 0 0 {name=CH model=cap_mim_m3_1 W=2.2 L=2.2 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1250 -260 0 0 {name=l99 lab=holddel}
 C {devices/lab_pin.sym} 1250 -200 0 0 {name=l100 lab=VSS}
@@ -552,7 +518,7 @@ C {devices/lab_pin.sym} 1720 -200 0 0 {name=l115 lab=VSS}
 C {devices/lab_pin.sym} 1720 -230 0 0 {name=l116 lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 800 -350 0 0 {name=MQ3
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -564,8 +530,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -320 0 0 {name=l301 lab=widthedgeb}
-C {devices/lab_pin.sym} 780 -350 0 0 {name=l302 lab=widthedge}
+C {devices/lab_pin.sym} 820 -320 0 0 {name=l301 lab=widthedge}
+C {devices/lab_pin.sym} 780 -350 0 0 {name=l302 lab=widthtrip}
 C {devices/lab_pin.sym} 820 -380 0 0 {name=l303 lab=VDD}
 C {devices/lab_pin.sym} 820 -350 0 0 {name=l304 lab=VDD}
 C {sky130_fd_pr/nfet_01v8.sym} 800 -230 0 0 {name=MQ4
@@ -582,13 +548,16 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 820 -260 0 0 {name=l305 lab=widthedgeb}
-C {devices/lab_pin.sym} 780 -230 0 0 {name=l306 lab=widthedge}
+C {devices/lab_pin.sym} 820 -260 0 0 {name=l305 lab=widthedge}
+C {devices/lab_pin.sym} 780 -230 0 0 {name=l306 lab=widthtrip}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l307 lab=VSS}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l308 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 900 -350 0 0 {name=MQ5
+T {strong pfet, long weak nfet: the trip rises with VDD, so the ramp is} 640 -120 0 0 0.25 0.25 {}
+T {shortest at 1.62 V, where the gates are slowest} 640 -95 0 0 0.25 0.25 {}
+T {long reset: widthedge stays high for 0.3 ns or more after latchb rises} 100 -60 0 0 0.25 0.25 {}
+C {sky130_fd_pr/pfet_01v8.sym} 700 -1250 0 0 {name=MR5
 L=0.15
-W=2
+W=3
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -600,13 +569,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -320 0 0 {name=l309 lab=widthdone}
-C {devices/lab_pin.sym} 880 -350 0 0 {name=l310 lab=widthedgeb}
-C {devices/lab_pin.sym} 920 -380 0 0 {name=l311 lab=VDD}
-C {devices/lab_pin.sym} 920 -350 0 0 {name=l312 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 900 -230 0 0 {name=MQ6
+C {devices/lab_pin.sym} 720 -1280 0 0 {name=l401 lab=VDD}
+C {devices/lab_pin.sym} 680 -1250 0 0 {name=l402 lab=widthedge}
+C {devices/lab_pin.sym} 720 -1220 0 0 {name=l403 lab=resetq}
+C {devices/lab_pin.sym} 720 -1250 0 0 {name=l404 lab=VDD}
+C {sky130_fd_pr/nfet_01v8.sym} 900 -1250 0 0 {name=MR6
 L=0.15
-W=1
+W=2
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -618,8 +587,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -260 0 0 {name=l313 lab=widthdone}
-C {devices/lab_pin.sym} 880 -230 0 0 {name=l314 lab=widthedgeb}
-C {devices/lab_pin.sym} 920 -200 0 0 {name=l315 lab=VSS}
-C {devices/lab_pin.sym} 920 -230 0 0 {name=l316 lab=VSS}
-T {two more stages square up widthdone, so holddel empties fully} 640 -120 0 0 0.25 0.25 {}
+C {devices/lab_pin.sym} 920 -1280 0 0 {name=l405 lab=latch}
+C {devices/lab_pin.sym} 880 -1250 0 0 {name=l406 lab=widthedge}
+C {devices/lab_pin.sym} 920 -1220 0 0 {name=l407 lab=VSS}
+C {devices/lab_pin.sym} 920 -1250 0 0 {name=l408 lab=VSS}
+T {widthedge ends the pulse itself, four stages sooner than through hold} 700 -1320 0 0 0.25 0.25 {}
+T {small MS1: COMP sees little load, and the rise of latchb is not timed} 100 -970 0 0 0.25 0.25 {}
+T {MS4 and MS5 at 2 um: COMP sets latchb in about 0.1 ns} 100 -940 0 0 0.25 0.25 {}
+T {MB1 and MB2 drive the RST and SPIKE inverters, 19 um of gate} 1100 -970 0 0 0.25 0.25 {}
