@@ -12,10 +12,10 @@ ALKIF membrane bench
 vdd      vdd      0  {vdd}
 vhalf    half     0  {vdd/2}
 
-* A 0.86 ns input pulse through a replica of the one-shot's RST driver
-* (12 um pfet, 4 um nfet) gives 0.93 to 1.00 ns of RST, below the one-shot's
-* own least width of 1.03 ns over the crossings.
-vpulse   pulse    0  pwl(0 0 130n 0 130.1n {vdd} 130.86n {vdd} 130.96n 0)
+* A 0.96 ns input pulse through a replica of the one-shot's RST driver
+* (12 um pfet, 4 um nfet) gives 1.01 to 1.10 ns of RST over the crossings,
+* the lower end of the one-shot's 1 to 2 ns window.
+vpulse   pulse    0  pwl(0 0 130n 0 130.1n {vdd} 130.96n {vdd} 131.06n 0)
 xpre     pulse 0 0 vdd vdd resetb sky130_fd_sc_hd__inv_2
 xmc1     rst resetb vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=12 nf=4 ad=1.74 as=2.61 pd=12.58 ps=18.87
 xmc2     rst resetb 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=4 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16

@@ -69,8 +69,9 @@ runs of the committed design later that day, with the comparator's
 16/0.35 pair and 4/0.5 loads, the 8 um pixel switch and the 18 um reset
 switch: input select at 19:01 UTC, transfer and comparator at 18:57 UTC
 (``make crossings CROSS_BENCHES="transfer
-signoff/comparator.toml:comparator" CROSS_JOBS=3``), one-shot and membrane
-at 19:07 UTC. The column rows gives ``met`` or the rows missed.
+signoff/comparator.toml:comparator" CROSS_JOBS=3``). The one-shot and
+membrane tables come from runs on 2026-12-26 at 03:03 and 03:11 UTC, with
+the one-shot's VBP width ramp and the membrane bench's shorter pulse. The column rows gives ``met`` or the rows missed.
 
 3. Results
 ==========
@@ -142,28 +143,29 @@ The pixel switch is 8/0.15 in two fingers. At 4/0.15 it dropped 51.3 and
 The one-shot bench is held to reset_width (1 to 2 ns) and
 oneshot_recovers. Its results are given in the following table.
 
-==============  ============  =========  ========  =================  ===========
+==============  ============  =========  ========  =================  ====
 crossing        rst_width_ns  recovered  td_2u_ns  oneshot_supply_ua  rows
-==============  ============  =========  ========  =================  ===========
-tt              1.305         1          4.198     1.548              met
-ss_cold         1.695         1          4.807     0.9685             met
-ss_cold_rc_low  1.687         1          4.701     1.163              met
-ss_hot_low      1.285         1          4.549     1.194              met
-ff_hot_low      1.158         1          3.431     2.289              met
-ff_hot_rc_high  1.211         1          3.796     4.017              met
-sf_cold_low     1.97          1          4.744     1.064              met
-sf_cold_high    1.79          1          4.481     1.657              met
-sf_hot_low      1.49          1          4.47      1.27               met
-sf_hot_high     1.533         1          4.556     2.506              met
-fs_cold_low     1.287         1          4.02      1.053              met
-fs_cold_high    1.106         1          3.848     1.72               met
-fs_hot_low      1.01          1          3.897     1.645              met
-fs_hot_high     0.978         1          3.916     2.911              reset_width
-==============  ============  =========  ========  =================  ===========
+==============  ============  =========  ========  =================  ====
+tt              1.124         1          3.898     1.569              met
+ss_cold         1.235         1          4.213     0.9277             met
+ss_cold_rc_low  1.236         1          4.106     1.219              met
+ss_hot_low      1.157         1          4.265     1.146              met
+ff_hot_low      1.161         1          3.235     2.229              met
+ff_hot_rc_high  1.515         1          3.849     3.897              met
+sf_cold_low     1.152         1          3.839     1.042              met
+sf_cold_high    1.019         1          3.621     1.6                met
+sf_hot_low      1.038         1          3.908     1.332              met
+sf_hot_high     1.196         1          4.107     2.379              met
+fs_cold_low     1.226         1          3.823     1.022              met
+fs_cold_high    1.211         1          3.849     1.719              met
+fs_hot_low      1.269         1          3.591     1.639              met
+fs_hot_high     1.578         1          4.022     2.818              met
+==============  ============  =========  ========  =================  ====
 
-The reset pulse spans 0.978 ns (fs_hot_high) to 1.970 ns (sf_cold_low),
-a ratio of 2.01 against the 2.0 of the row's window (section 4). In an
-earlier run, on a comparator with a positive trip offset (+4.8 to
+The reset pulse spans 1.019 ns (sf_cold_high) to 1.578 ns (fs_hot_high).
+Its width ramp is charged from VBP, a direct copy of IBIAS, and read at a
+trip that rises with VDD, so the ramp shortens where a low supply slows
+the gates (section 4). In an earlier run, on a comparator with a positive trip offset (+4.8 to
 +12.6 mV at ss_hot_low and the fs crossings), COMP fell after each reset
 with VTH at 0 V, the re-fire section saw one or two pulses in its window,
 its sixth-edge measure failed and those runs failed. The re-fire test
@@ -232,25 +234,28 @@ are given in the following table.
 ==============  =================  =============  ============  ====
 crossing        reset_residual_mv  extra_load_ff  rst_width_ns  rows
 ==============  =================  =============  ============  ====
-tt              -0.6168            11.13          1.07          met
-ss_cold         -0.3706            11.81          1.133         met
-ss_cold_rc_low  -0.6325            11.81          1.133         met
-ss_hot_low      0.6741             12.09          1.101         met
-ff_hot_low      -0.5058            10.29          1.081         met
-ff_hot_rc_high  -0.4335            10.29          1.064         met
-sf_cold_low     -0.5419            9.488          1.141         met
-sf_cold_high    -0.8206            9.488          1.083         met
-sf_hot_low      -0.2895            9.676          1.101         met
-sf_hot_high     -0.6827            9.677          1.069         met
-fs_cold_low     -0.5696            12.4           1.072         met
-fs_cold_high    -0.8613            12.4           1.051         met
-fs_hot_low      -0.01463           12.69          1.062         met
-fs_hot_high     -0.6282            12.69          1.046         met
+tt              -0.6084            11.13          1.03          met
+ss_cold         -0.3493            11.81          1.093         met
+ss_cold_rc_low  -0.6316            11.81          1.093         met
+ss_hot_low      0.9655             12.09          1.061         met
+ff_hot_low      -0.4811            10.29          1.041         met
+ff_hot_rc_high  -0.381             10.29          1.024         met
+sf_cold_low     -0.5418            9.488          1.101         met
+sf_cold_high    -0.8208            9.488          1.043         met
+sf_hot_low      -0.2349            9.676          1.061         met
+sf_hot_high     -0.6683            9.677          1.03          met
+fs_cold_low     -0.5669            12.4           1.032         met
+fs_cold_high    -0.8615            12.4           1.011         met
+fs_hot_low      0.1366             12.69          1.022         met
+fs_hot_high     -0.5937            12.69          1.006         met
 ==============  =================  =============  ============  ====
 
 The reset switch is 18/0.15 in two fingers. At 12/0.15 the reset depth
 was missed at 85 C on every process but sf at 1.98 V, with 10.2 mV at
-ss_hot_low (section 4). Now it is within ±0.87 mV at every crossing.
+ss_hot_low (section 4). Now it is within ±0.97 mV at every crossing. The
+bench's RST of 1.01 to 1.10 ns lies at the lower end of the one-shot's
+window. With 0.91 to 1.00 ns it read 2.18 mV at ss_hot_low, where the
+one-shot itself gives 1.16 ns.
 
 3.7 Neuron
 ----------
@@ -352,18 +357,16 @@ following table.
      - At 85 C the reset switch loses mobility, and at 1.62 V gate drive
        too, so a 1.04 to 1.10 ns RST leaves 2 pF undischarged.
      - Mended: the switch is 18/0.15 in two fingers, drawn, and the
-       residual is within ±0.87 mV at every crossing.
+       residual is within ±0.97 mV at every crossing.
    * - One-shot
      - fs_hot_high
      - reset_width: 0.978 ns
-     - The pulse spans 0.978 to 1.970 ns over the crossings, wider than the
-       1 to 2 ns window. A 7 % larger delay capacitor lengthened it by
-       5.6 % at fs_hot_high and 6.0 % at sf_cold_low, so the starved ramp
-       makes most of the width and spreads with process.
-     - Open, listed in signoff/pending. No size of the capacitor alone
-       fits (1.44 um gave 1.000 and 1.957 ns, 1.47 um gave 1.031 and
-       2.003 ns). The ramp's current or its trip level has to track
-       process.
+     - The pulse spanned 0.978 to 1.970 ns over the crossings, wider than
+       the 1 to 2 ns window. The width ramp fell from VDD on a current
+       mirrored twice from IBIAS, and its trip was set by the pfet
+       threshold, so the ramp was longest where the gates were slowest.
+     - Mended: the ramp rises from eight lvt P units on VBP and is read at
+       a trip that rises with VDD. RST spans 1.019 to 1.578 ns.
    * - Neuron
      - fs_hot_low, fs_hot_high
      - flatness of Q at 100 nA: -2.45 and -2.38 % (system budget ±2 %)

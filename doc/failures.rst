@@ -470,3 +470,25 @@ the fix that was kept. Figures name the bench and corner that gave them.
    the three series pfets slowed the rise of latch by 0.05 ns at ss_cold.
    Hold was dropped from that gate, because widthedge now stays high until
    latchb rises and so covers the re-arm.
+
+9.4 Lost charge at 10 uA over its budget
+   The change of lost charge from 2 uA to 10 uA reads 35.4 fC at ss_cold
+   against 20 fC (oneshot bench, extracted comparator and membrane), down
+   from 40.7 fC. The one-shot's share of the dead time at 10 uA, ss_cold,
+   fell from 2.22 ns (0.48 ns from COMP to RST and 1.74 ns of RST) to
+   1.57 ns (0.37 and 1.20 ns). Three attempts were made: the low-trip lvt
+   detector of 9.2, the VBP ramp with a trip that rises with VDD and the
+   latch reset from widthedge (kept), and a faster set path with MS4 and
+   MS5 at 2 um, MS1 at 0.5 um and stronger MB1 and MB2 (kept). RST cannot
+   shrink further at ss_cold, because it is then 1.02 ns at the shortest
+   crossing (sf, -40 C, 1.98 V). The comparator's lag past the trip, 3.2 ns
+   at 10 uA and 4.2 ns at 2 uA, makes about 23 fC of the figure, so the
+   budget waits on the comparator's folded layout.
+
+9.5 Membrane bench pulse below the window
+   With the one-shot's least width near 1 ns, the membrane bench's pulse
+   was first cut to 0.91 to 1.00 ns of RST, and the reset depth read
+   2.18 mV at ss, 85 C, 1.62 V (make crossings, schematic). The bench now
+   gives 1.01 to 1.10 ns, the lower end of the 1 to 2 ns window, and reads
+   within ±0.97 mV at every crossing. The one-shot itself gives 1.16 ns at
+   that crossing.

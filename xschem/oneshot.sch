@@ -346,7 +346,7 @@ C {devices/lab_pin.sym} 430 -230 0 0 {name=l202 lab=widthdel}
 C {devices/lab_pin.sym} 470 -200 0 0 {name=l203 lab=VSS}
 C {devices/lab_pin.sym} 470 -230 0 0 {name=l204 lab=VSS}
 T {gate oxide, not MIM: its corner shift runs against the gate delays} 500 -260 0 0 0.25 0.25 {}
-T {1.06 um2 gives 1.03 ns of RST at sf, 85 C, 1.62 V, the shortest crossing} 500 -290 0 0 0.25 0.25 {}
+T {1.06 um2 keeps RST at 1.02 ns or more over the crossings} 500 -290 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 650 -350 0 0 {name=MQ1
 L=0.15
 W=2
@@ -552,8 +552,8 @@ C {devices/lab_pin.sym} 820 -260 0 0 {name=l305 lab=widthedge}
 C {devices/lab_pin.sym} 780 -230 0 0 {name=l306 lab=widthtrip}
 C {devices/lab_pin.sym} 820 -200 0 0 {name=l307 lab=VSS}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l308 lab=VSS}
-T {strong pfet, long weak nfet: the trip rises with VDD, so the ramp is} 640 -120 0 0 0.25 0.25 {}
-T {shortest at 1.62 V, where the gates are slowest} 640 -95 0 0 0.25 0.25 {}
+T {strong pfet, long weak nfet: the trip rises with VDD, so the ramp} 640 -120 0 0 0.25 0.25 {}
+T {shortens where a low supply slows the gates} 640 -95 0 0 0.25 0.25 {}
 T {long reset: widthedge stays high for 0.3 ns or more after latchb rises} 100 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -1250 0 0 {name=MR5
 L=0.15
@@ -595,3 +595,6 @@ T {widthedge ends the pulse itself, four stages sooner than through hold} 700 -1
 T {small MS1: COMP sees little load, and the rise of latchb is not timed} 100 -970 0 0 0.25 0.25 {}
 T {MS4 and MS5 at 2 um: COMP sets latchb in about 0.1 ns} 100 -940 0 0 0.25 0.25 {}
 T {MB1 and MB2 drive the RST and SPIKE inverters, 19 um of gate} 1100 -970 0 0 0.25 0.25 {}
+T {MW2 at 1 um: a small switch keeps latchb light} 100 -30 0 0 0.25 0.25 {}
+T {MQ3 at 2 um: widthedge drives the latch reset and the hold} 640 -70 0 0 0.25 0.25 {}
+T {MR2 and MR5 at 3 um: two series pfets raise latch as fast as one of 1.5 um} 700 -1350 0 0 0.25 0.25 {}
