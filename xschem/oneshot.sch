@@ -402,7 +402,7 @@ C {devices/lab_pin.sym} 1020 -420 0 0 {name=l87 lab=holdsrc}
 C {devices/lab_pin.sym} 980 -450 0 0 {name=l88 lab=VBP}
 C {devices/lab_pin.sym} 1020 -480 0 0 {name=l89 lab=VDD}
 C {devices/lab_pin.sym} 1020 -450 0 0 {name=l90 lab=VDD}
-T {1 P unit, 1 uA on about 10 fF: re-arms 21 ns after RST falls} 1060 -470 0 0 0.25 0.25 {}
+T {1 P unit, 1 uA on about 10 fF: re-arms about 18 ns after RST falls at tt} 1060 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 -330 0 0 {name=MH2
 L=0.15
 W=1
@@ -554,7 +554,7 @@ C {devices/lab_pin.sym} 820 -200 0 0 {name=l307 lab=VSS}
 C {devices/lab_pin.sym} 820 -230 0 0 {name=l308 lab=VSS}
 T {strong pfet, long weak nfet: the trip rises with VDD, so the ramp} 640 -120 0 0 0.25 0.25 {}
 T {shortens where a low supply slows the gates} 640 -95 0 0 0.25 0.25 {}
-T {long reset: widthedge stays high for 0.3 ns or more after latchb rises} 100 -60 0 0 0.25 0.25 {}
+T {long reset: widthedge stays high for about 0.3 ns or more, so holddel empties} 100 -60 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 -1250 0 0 {name=MR5
 L=0.15
 W=3
