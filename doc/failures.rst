@@ -519,3 +519,79 @@ the fix that was kept. Figures name the bench and corner that gave them.
    row needs a change of the circuit at b and y, which the layout alone
    cannot give. The offset sigma reads 7.62 mV (comparator_offset, 30
    seeds, tt) and the supply at most 38.7 uA (ff_hot).
+
+10. Leak cell
+=============
+
+10.1 Floating sources under the bit switches
+   The first leak cell switched each sink's source to VSS. With its switch
+   open, the source of an off unit rose to VMEM at the operating point, so
+   the unit sat in its linear region and its channel loaded VMEM: 167 fF
+   at code 000 against the 10 fF budget (leak bench, tt, 0.25 V). The bits
+   now switch the unit gates between the local bias and VSS, so only the
+   unit drains touch VMEM.
+
+10.2 Stacked reference copy lost to body effect
+   A reference of nine 2/1 lvt copies of the bias diode in series, bodies
+   at VDD, gave 83 nA instead of 111 nA at tt, because the upper devices
+   carry body effect. Stacks with each body on its own source would need
+   nine wells. One 2.5/7.5 lvt device gives 107 nA within 1 % over tt,
+   ss_cold and ff_hot.
+
+10.3 Finger count in the unit ratio
+   With the 20 and 40 nA sinks drawn as two- and four-finger devices and
+   the diode as ten fingers, the single-finger 10 nA unit read 4 % above
+   a finger of the others at ff_hot. Every unit is now the same
+   single-finger device, repeated by mult.
+
+10.4 Load of 1/10 units
+   Units of 1 um by 10 um put 9.4 fF on VMEM at ff_hot with all bits on,
+   too close to the 10 fF budget for the wiring still to come. Units of
+   0.7 um by 7 um keep the ratio and give 5.7 fF.
+
+11. One-shot dead time
+======================
+
+11.1 Width trip set by the pfet threshold
+   The falling width ramp was read by an inverter whose pfet_01v8 could not
+   turn on until the ramp fell below VDD - |Vtp|. The trip moved from
+   0.58 V (sf, -40 C, 1.62 V) to 1.10 V (fs, 85 C, 1.98 V), so the ramp was
+   longest where the gates were slowest and RST spanned 0.98 to 2.03 ns
+   over the crossings.
+
+11.2 Starve current off its ratio
+   An lvt detector of 0.42/0.35 (then 0.42/1) against a 2 um nfet reversed
+   the trip's drift, but RST still spanned 1.69 to 2.22 ns (2.09 to
+   2.95 ns). The 8 uA starve source, eight nfet units on VBN, carried
+   11.6 uA at ss_cold and 14.8 uA at fs, 85 C, 1.98 V during the ramp,
+   because VBN passes through a second mirror and is kicked by the switch.
+   The ramp now rises from eight lvt P units on VBP, which copy the IBIAS
+   diode directly, through a pfet switch on latchb.
+
+11.3 Three series pfets in the latch
+   With widthedge added as a third input of the reset gate beside hold,
+   the three series pfets slowed the rise of latch by 0.05 ns at ss_cold.
+   Hold was dropped from that gate, because widthedge now stays high until
+   latchb rises and so covers the re-arm.
+
+11.4 Lost charge at 10 uA over its budget
+   The change of lost charge from 2 uA to 10 uA reads 35.4 fC at ss_cold
+   against 20 fC (oneshot bench, extracted comparator and membrane), down
+   from 40.7 fC. The one-shot's share of the dead time at 10 uA, ss_cold,
+   fell from 2.22 ns (0.48 ns from COMP to RST and 1.74 ns of RST) to
+   1.57 ns (0.37 and 1.20 ns). Three attempts were made: the low-trip lvt
+   detector of 11.2, the VBP ramp with a trip that rises with VDD and the
+   latch reset from widthedge (kept), and a faster set path with MS4 and
+   MS5 at 2 um, MS1 at 0.5 um and stronger MB1 and MB2 (kept). RST cannot
+   shrink further at ss_cold, because it is then 1.02 ns at the shortest
+   crossing (sf, -40 C, 1.98 V). The comparator's lag past the trip, 3.2 ns
+   at 10 uA and 4.2 ns at 2 uA, makes about 23 fC of the figure, so the
+   budget waits on the comparator's folded layout.
+
+11.5 Membrane bench pulse below the window
+   With the one-shot's least width near 1 ns, the membrane bench's pulse
+   was first cut to 0.91 to 1.00 ns of RST, and the reset depth read
+   2.18 mV at ss, 85 C, 1.62 V (make crossings, schematic). The bench now
+   gives 1.01 to 1.10 ns, the lower end of the 1 to 2 ns window, and reads
+   within ±0.97 mV at every crossing. The one-shot itself gives 1.16 ns at
+   that crossing.
