@@ -3,7 +3,7 @@ ALKIF leak bench
 * leak.sp   leak current against VMEM at every LEAK code
 *------------------------------------------------------------------------------
 
-xdut   vddl 0 vbp vbn leak2 leak1 leak0 vmem leak
+xdut   vddl 0 vbp leak2 leak1 leak0 vmem leak
 
 *------------------------------------------------------------------------------
 * Supplies and bias as in the neuron

@@ -15,7 +15,7 @@ xdac       VDD VSS VREF CODE5 CODE4 CODE3 CODE2 CODE1 CODE0 VTH   trim_dac
 xcompare   VDD VSS VMEM VTH VBP COMP                              comparator
 xoneshot   VDD VSS COMP VBN VBP RST SPIKE                         oneshot
 xbias      VDD VSS IBIAS VBP VBN                                  bias
-xleak      VDD VSS VBP VBN LEAK2 LEAK1 LEAK0 VMEM                 leak
+xleak      VDD VSS VBP LEAK2 LEAK1 LEAK0 VMEM                     leak
 
 * Routing between the blocks, which is not drawn. A drawn block brings its
 * own wiring in its extracted netlist, so these stand for the routes alone.

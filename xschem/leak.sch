@@ -10,7 +10,6 @@ leak.sch   switched 10, 20 and 40 nA sinks on VMEM
 C {devices/iopin.sym} 40 -1200 0 0 {name=p1 lab=VDD}
 C {devices/iopin.sym} 40 -1170 0 0 {name=p2 lab=VSS}
 C {devices/iopin.sym} 40 -1140 0 0 {name=p3 lab=VBP}
-C {devices/iopin.sym} 40 -1110 0 0 {name=p4 lab=VBN}
 C {devices/iopin.sym} 40 -1080 0 0 {name=p5 lab=LEAK2}
 C {devices/iopin.sym} 40 -1050 0 0 {name=p6 lab=LEAK1}
 C {devices/iopin.sym} 40 -1020 0 0 {name=p7 lab=LEAK0}
@@ -37,7 +36,7 @@ C {devices/lab_pin.sym} 160 -900 0 0 {name=l4 lab=VDD}
 T {2.5 um / 7.5 um lvt on VBP: 107 nA within 1 % over the corners} 240 -960 0 0 0.25 0.25 {}
 T {7 % above 100 nA, because a unit holds its current only above 90 mV of VMEM} 240 -930 0 0 0.25 0.25 {}
 T {one long device, since a stack of bias-diode copies loses 25 % to body effect} 240 -900 0 0 0.25 0.25 {}
-T {VBN has no load here: the reference is one mirror from IBIAS through VBP} 100 -1050 0 0 0.25 0.25 {}
+T {The reference is one mirror from IBIAS through VBP} 100 -1050 0 0 0.25 0.25 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 -700 0 0 {name=MD
 L=7
 W=0.7
