@@ -416,3 +416,182 @@ the fix that was kept. Figures name the bench and corner that gave them.
    judged on dac_monotonic (trim_dac bench, seconds), and its move of the
    model's V_th(32) from 0.4998 to 0.3788 V stands in the patch's text
    (trim_dac bench, tt, schematic).
+
+8. Synapse weight
+=================
+
+8.1 Off slices slowed the start-up past 14 us
+   The first sliced synapse kept the mirror's 6/12 units and gave every
+   slice two 25/2 cascode half units, so the enabled gate area at weight 1
+   equalled the 1:1 mirror's. synapse_startup then read 14.2 us at ss_cold
+   (schematic) against 10 us. At 100 nA the enabled devices are in weak
+   inversion, where a gate sees much the same depletion capacitance as an
+   off one, so the off slices' 288 um2 on X and 200 um2 on IN loaded the
+   start-up as fully as the enabled ones. Dropping slices 2 and 3 from the
+   netlist brought it back to 6.9 us (3 us from their mirror gates, 4.6 us
+   from their cascode gates).
+
+8.2 Source pull-downs did not help
+   The floating sources of an off slice were first taken for the cause,
+   with charge from the supply ramp keeping slices 2 and 3 conducting.
+   nfet pull-downs on each switched slice's sources, and then on its
+   drains, left the settling time unchanged (14.39 and 14.40 us), so they
+   were removed.
+
+8.3 Smaller units traded matching for start-up
+   Mirror units of 5/10 and cascode half units of 20/1.6 at the same W/L
+   met start-up (6.6 us) but read 1.96 % on matching at 30 seeds
+   (schematic). Matching follows the mirror area alone (a 25/2 cascode
+   gave the same 1.96 %), while start-up follows the cascode area most. The mirror keeps its 6/12
+   units, and the cascode half units are 12.5/1 at W/L 12.5, so all twelve
+   load IN with 150 um2. Start-up reads 7.49 us extracted (7.30 us before
+   the slices). At 200 seeds the extracted matching reads 1.38 % against
+   1.39 % before, and the flatness at 100 nA 0.785 % against 0.795 %. The
+   30-seed figures move with every layout edit (matching 1.34 to 1.48 %),
+   because Magic renumbers the extracted devices and each one then takes
+   another draw.
+
+8.4 Header and mirror N-wells too close
+   The header row was first placed with its guard ring 0.6 um below the
+   mirror's, and the two wells stayed separate at the row ends, which broke
+   nwell.2a (1.27 um) and Magic's hvi.5. One N-well is drawn over the gap,
+   1.6 um past the header row on both sides.
+
+8.5 Leakage replica of the wrong size
+   The weight bench first measured the off slices with a replica of the
+   1:1 mirror's 50/2 cascode. Run on the planted decoder swap, where
+   slice 2 is on and carries 500 nA, it read 282 nA. The replica is now
+   one 25/1 device of four fingers, the two 12.5/1 half units of a slice,
+   and reads 500.8 nA there.
+
+9. Membrane and comparator layout
+=================================
+
+9.1 Membrane load above its share with metal4 straps
+   With one 2 um column of MIM contacts under a metal4 strap in each unit,
+   in place of the full metal4 plate, the load beyond the MIM falls from
+   111.1 to 112.8 fF to 38.8 to 40.5 fF (membrane bench, three corners,
+   extracted), still against 20 fF. What remains is the straps' own
+   overlap and edges over the plate (84 aF/um2 and 70.5 aF/um of edge in
+   the kit's extraction rules), the VMEM route and the switch's junctions.
+   A 1.2 um column saves only 4 fF more, so the 2 um column is kept and the
+   row stays pending as a fault of the extraction.
+
+9.2 N-well spacing at the folded comparator's corner
+   The first cut of the folded comparator broke nwell.2a (KLayout and
+   Magic) and hvi.5 (Magic), because the N-well of the M7 and M6 row came
+   0.66 um from the pair's at one corner. Moving the row 1.3 um to the
+   right cleared it but lengthened b and cost 0.1 ns of lag at ss_cold.
+   Both wells are on VDD, so a patch of N-well now joins them at the
+   corner, and M7 stands 0.7 um closer to M8 than in the first cut.
+
+9.3 Comparator lag over 4 ns after the fold
+   The drawn comparator lagged 4.82, 5.59 and 3.95 ns at tt, ss_cold and
+   ff_hot (comparator bench, extracted) against 4 ns. The passes below were
+   made in turn, with the lag given at tt and ss_cold.
+
+   - The tail row went above the pair and the loads below it, with M5 and
+     M8 beside the loads and M7 and M6 in a row of their own beside M8.
+     x and y no longer cross a P row, and b runs straight from M5 into M6.
+     The coupling from y to b fell from 0.34 to 0.10 fF, and the lag read
+     4.61 and 5.24 ns.
+   - The two N-wells were joined (9.2) and M7 moved 0.7 um closer, which
+     gave 4.56 and 5.19 ns.
+   - OUT went on metal1 from M8's drain to M7's, away from the b track.
+     OUT to b fell from 0.32 to 0.23 fF, and the lag to 4.49 and 5.10 ns
+     (3.73 ns at ff_hot). Each 0.1 fF there costs about 0.1 ns through the
+     inverter's gain.
+   - b on metal3 over M6 was tried on an extraction of the M6 row alone.
+     b to VDD fell from 3.68 to 2.91 fF but b to the substrate rose from
+     0.57 to 1.28 fF, so it was not kept. Loads and M5 with two fingers
+     on a shared drain gained 0.05 ns each in a netlist trial and were not
+     kept, because the loads set the offset.
+   - Two more routes gave no change of lag. The y riser between the two M2
+     units, clear of their gate bars, took INN to y from 0.66 to 0.63 fF
+     but x to y from 1.17 to 1.36 fF. OUT dropped 0.6 um below b on its
+     way to M7 kept OUT to b at 0.23 fF and broke met1.2 at M8.
+
+   What remains is mostly coupling that the extraction adds inside the
+   devices. The M6 row alone gives 7.9 fF of the 10.8 fF on b (strip to
+   strip, strip to the 1 um gates and to the ring), and the strips of the
+   pair and the loads give most of the 6.7 fF on y. The final netlist with
+   no wiring capacitance on b and y reads 3.50 ns at ss_cold. Closing the
+   row needs a change of the circuit at b and y, which the layout alone
+   cannot give. The offset sigma reads 7.62 mV (comparator_offset, 30
+   seeds, tt) and the supply at most 38.7 uA (ff_hot).
+
+10. Leak cell
+=============
+
+10.1 Floating sources under the bit switches
+   The first leak cell switched each sink's source to VSS. With its switch
+   open, the source of an off unit rose to VMEM at the operating point, so
+   the unit sat in its linear region and its channel loaded VMEM: 167 fF
+   at code 000 against the 10 fF budget (leak bench, tt, 0.25 V). The bits
+   now switch the unit gates between the local bias and VSS, so only the
+   unit drains touch VMEM.
+
+10.2 Stacked reference copy lost to body effect
+   A reference of nine 2/1 lvt copies of the bias diode in series, bodies
+   at VDD, gave 83 nA instead of 111 nA at tt, because the upper devices
+   carry body effect. Stacks with each body on its own source would need
+   nine wells. One 2.5/7.5 lvt device gives 107 nA within 1 % over tt,
+   ss_cold and ff_hot.
+
+10.3 Finger count in the unit ratio
+   With the 20 and 40 nA sinks drawn as two- and four-finger devices and
+   the diode as ten fingers, the single-finger 10 nA unit read 4 % above
+   a finger of the others at ff_hot. Every unit is now the same
+   single-finger device, repeated by mult.
+
+10.4 Load of 1/10 units
+   Units of 1 um by 10 um put 9.4 fF on VMEM at ff_hot with all bits on,
+   too close to the 10 fF budget for the wiring still to come. Units of
+   0.7 um by 7 um keep the ratio and give 5.7 fF.
+
+11. One-shot dead time
+======================
+
+11.1 Width trip set by the pfet threshold
+   The falling width ramp was read by an inverter whose pfet_01v8 could not
+   turn on until the ramp fell below VDD - |Vtp|. The trip moved from
+   0.58 V (sf, -40 C, 1.62 V) to 1.10 V (fs, 85 C, 1.98 V), so the ramp was
+   longest where the gates were slowest and RST spanned 0.98 to 2.03 ns
+   over the crossings.
+
+11.2 Starve current off its ratio
+   An lvt detector of 0.42/0.35 (then 0.42/1) against a 2 um nfet reversed
+   the trip's drift, but RST still spanned 1.69 to 2.22 ns (2.09 to
+   2.95 ns). The 8 uA starve source, eight nfet units on VBN, carried
+   11.6 uA at ss_cold and 14.8 uA at fs, 85 C, 1.98 V during the ramp,
+   because VBN passes through a second mirror and is kicked by the switch.
+   The ramp now rises from eight lvt P units on VBP, which copy the IBIAS
+   diode directly, through a pfet switch on latchb.
+
+11.3 Three series pfets in the latch
+   With widthedge added as a third input of the reset gate beside hold,
+   the three series pfets slowed the rise of latch by 0.05 ns at ss_cold.
+   Hold was dropped from that gate, because widthedge now stays high until
+   latchb rises and so covers the re-arm.
+
+11.4 Lost charge at 10 uA over its budget
+   The change of lost charge from 2 uA to 10 uA reads 35.4 fC at ss_cold
+   against 20 fC (oneshot bench, extracted comparator and membrane), down
+   from 40.7 fC. The one-shot's share of the dead time at 10 uA, ss_cold,
+   fell from 2.22 ns (0.48 ns from COMP to RST and 1.74 ns of RST) to
+   1.57 ns (0.37 and 1.20 ns). Three attempts were made: the low-trip lvt
+   detector of 11.2, the VBP ramp with a trip that rises with VDD and the
+   latch reset from widthedge (kept), and a faster set path with MS4 and
+   MS5 at 2 um, MS1 at 0.5 um and stronger MB1 and MB2 (kept). RST cannot
+   shrink further at ss_cold, because it is then 1.02 ns at the shortest
+   crossing (sf, -40 C, 1.98 V). The comparator's lag past the trip, 3.2 ns
+   at 10 uA and 4.2 ns at 2 uA, makes about 23 fC of the figure, so the
+   budget waits on the comparator's folded layout.
+
+11.5 Membrane bench pulse below the window
+   With the one-shot's least width near 1 ns, the membrane bench's pulse
+   was first cut to 0.91 to 1.00 ns of RST, and the reset depth read
+   2.18 mV at ss, 85 C, 1.62 V (make crossings, schematic). The bench now
+   gives 1.01 to 1.10 ns, the lower end of the 1 to 2 ns window, and reads
+   within ±0.97 mV at every crossing. The one-shot itself gives 1.16 ns at
+   that crossing.

@@ -5,41 +5,70 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc core.tcl
 
 #==============================================================================
-# Synapse: mirror, cascodes and bias device
+# Synapse: headers, mirror, cascodes, bias device and slice decoder
 #==============================================================================
 
 #------------------------------------------------------------------------------
 # Floor plan (um)
 #------------------------------------------------------------------------------
 
-# Mirror units abut on their guard rings, so the pitch is the ring's.
+# Units of one row abut on their guard rings, so each pitch is the ring's.
 set synapse_mirror_pitch_x  13.43
 set synapse_mirror_pitch_y  7.66
-set synapse_cascode_pitch_x 10.3
-set synapse_cascode_y       20.6
-set synapse_axis_x          33.575  ;# centre of the six mirror columns
-set synapse_bias_x          68.5    ;# right of the cascode row's ring
+set synapse_cascode_pitch_x 3.72
+set synapse_header_pitch_x  2.72
+set synapse_logic_pitch_x   1.58
+set synapse_axis_x          47.005  ;# centre of the eight mirror columns
+set synapse_cascode_y       17.5
+set synapse_header_y        -10.26  ;# rings 0.6 um below the mirror's
+set synapse_bias_x          16.9    ;# left of the cascode row's ring
+set synapse_logic_x         64.0
+set synapse_logic_p_y       -22.0
+set synapse_logic_n_y       -28.1
 
-# mirror rows, left to right, A = MP1 and B = MP2
+# Input units I, slice units 0 to 3; every group is centred on the axis.
 set synapse_mirror_rows {
-    {DUMMY_M0L MP1A MP2A MP2B MP1B DUMMY_M0R}
-    {DUMMY_M1L MP2C MP1C MP1D MP2D DUMMY_M1R}
+    {DUMMY_M0L MP2_2A MP2_0A MP1A MP1B MP2_1A MP2_3A DUMMY_M0R}
+    {DUMMY_M1L MP2_3B MP2_1B MP1C MP1D MP2_0B MP2_2B DUMMY_M1R}
 }
-set synapse_cascode_row {DUMMY_CL MP3A MP4A MP4B MP3B DUMMY_CR}
+set synapse_cascode_row {
+    DUMMY_CL MP4_3A MP4_2A MP4_1A MP4_0A MP3A MP3B MP3C MP3D MP4_0B MP4_1B MP4_2B MP4_3B DUMMY_CR
+}
+set synapse_header_row {DUMMY_HL MH2_2 MH1A MH2_0 MH2_1 MH1B MH2_3 DUMMY_HR}
 
-# metal2 tracks, offsets from the mirror row centre
-set synapse_mirror_track {VDD 2.0 DRAIN1 0.0 DRAIN2 -2.0}
+# metal2 tracks, offsets from the row centre
+set synapse_mirror_track {
+    VDD 2.75 SOURCE1 2.2 SOURCE2_0 1.65 SOURCE2_1 1.1 SOURCE2_2 0.55 SOURCE2_3 0.0
+    DRAIN1 -0.55 DRAIN2_0 -1.1 DRAIN2_1 -1.65 DRAIN2_2 -2.2 DRAIN2_3 -2.75
+}
+# OUT lowest, away from the IN bar; IN and VSS run left to the bias device
+set synapse_cascode_track {
+    VDD 2.6 X 2.0 DRAIN1 1.2 DRAIN2_0 0.4 DRAIN2_1 -0.4 DRAIN2_2 -1.2 DRAIN2_3 -2.0 OUT -2.8
+    IN -0.4 VSS -1.6
+}
+set synapse_header_track {
+    VDD 3.0 SOURCE1 2.0 SOURCE2_0 1.0 SOURCE2_1 0.0 SOURCE2_2 -1.0 SOURCE2_3 -2.0
+}
+set synapse_logic_track {GATE1 0.6 GATE2 0.0 GATE3 -0.6 SUPPLY 0.6}
 
-# metal2 tracks over the cascode row, absolute
-set synapse_cascode_track {VDD 16.1 OUT 18.35 X 20.6 DRAIN2 22.85 DRAIN1 25.1}
+# header gate nets on metal3 below the header row, absolute
+set synapse_gate_track {VSS -16.6 GATE1 -17.4 GATE2 -18.2 GATE3 -19.0}
 
-# stub levels of the gate and bias wires
-set synapse_in_stub_y  27.2     ;# on the cascode gate bar
-set synapse_in_bias_y  19.475   ;# on the bias sources, 1.125 um below X
+# stub levels of the gate wires
+set synapse_in_stub_y  21.0     ;# on the cascode gate bar
 set synapse_x_stub_y   3.83     ;# on the mirror gate bar, between the rows
 
-# metal3 verticals on the right; the left ones mirror them about the axis
-set synapse_vertical {VDD 76.0 DRAIN1 77.5 DRAIN2 79.0 X 80.5 IN 82.0}
+# metal3 verticals; X, IN and VDD on both sides, mirrored about the axis
+set synapse_right {VDD 102.2 X 103.2 IN 104.2
+                   DRAIN1 105.2 DRAIN2_0 106.2 DRAIN2_1 107.2 DRAIN2_2 108.2 DRAIN2_3 109.2}
+set synapse_left  {VSS -11.19 SOURCE1 -12.19 SOURCE2_0 -13.19 SOURCE2_1 -14.19 SOURCE2_2 -15.19
+                   SOURCE2_3 -16.19}
+
+# decoder VSS riser, right of the nfet row
+set synapse_logic_vss_x 72.5
+
+# decoder gate outputs, rightmost first so that no metal3 crosses
+set synapse_gate_vertical {GATE1 62.0 GATE2 61.0 GATE3 60.0}
 
 #------------------------------------------------------------------------------
 # Helpers
@@ -76,6 +105,11 @@ proc synapse_track {x1 x2 y} {
     synapse_paint metal2 $x1 [expr {$y - 0.2}] $x2 [expr {$y + 0.2}]
 }
 
+# metal3 track 0.5 um high
+proc synapse_track3 {x1 x2 y} {
+    synapse_paint metal3 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
 # metal1 gate bar from x1 to x2, fed through a via1 at both ends (inset
 # from the bar's ends) and metal2 stubs at stub_y out to the net's verticals
 proc synapse_gate_bar {x1 y1 x2 y2 inset stub_y left right} {
@@ -91,6 +125,12 @@ proc synapse_gate_bar {x1 y1 x2 y2 inset stub_y left right} {
 # metal3 vertical 0.6 um wide
 proc synapse_vertical {x y1 y2} {
     synapse_paint metal3 [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
+}
+
+# viali and metal1 on a vertical edge of a guard ring
+proc synapse_ring_tie {x y1 y2} {
+    synapse_paint viali [expr {$x - 0.085}] $y1 [expr {$x + 0.085}] $y2
+    synapse_paint metal1 [expr {$x - 0.115}] [expr {$y1 - 0.06}] [expr {$x + 0.115}] [expr {$y2 + 0.06}]
 }
 
 proc synapse_device {name device params x y} {
@@ -111,16 +151,32 @@ proc synapse_label {name layer x1 y1 x2 y2 {port 0}} {
     }
 }
 
+# source and drain nets of a unit, from its name
+proc synapse_unit_nets {name} {
+    switch -regexp -matchvar part $name {
+        {^MP1}           { return {SOURCE1 DRAIN1} }
+        {^MP2_(\d)}      { return [list SOURCE2_[lindex $part 1] DRAIN2_[lindex $part 1]] }
+        {^MP3}           { return {DRAIN1 X} }
+        {^MP4_(\d)}      { return [list DRAIN2_[lindex $part 1] OUT] }
+        {^MH1}           { return {VDD SOURCE1} }
+        {^MH2_(\d)}      { return [list VDD SOURCE2_[lindex $part 1]] }
+        default          { return {VDD VDD} }
+    }
+}
+
 #------------------------------------------------------------------------------
 # Cell
 #------------------------------------------------------------------------------
 
 proc draw_synapse {} {
     global synapse_mirror_pitch_x synapse_mirror_pitch_y synapse_cascode_pitch_x
-    global synapse_cascode_y synapse_axis_x synapse_bias_x
-    global synapse_mirror_rows synapse_cascode_row
-    global synapse_mirror_track synapse_cascode_track synapse_vertical
-    global synapse_in_stub_y synapse_in_bias_y synapse_x_stub_y
+    global synapse_header_pitch_x synapse_logic_pitch_x synapse_axis_x
+    global synapse_cascode_y synapse_header_y synapse_bias_x
+    global synapse_logic_x synapse_logic_p_y synapse_logic_n_y
+    global synapse_mirror_rows synapse_cascode_row synapse_header_row
+    global synapse_mirror_track synapse_cascode_track synapse_header_track
+    global synapse_logic_track synapse_gate_track synapse_gate_vertical
+    global synapse_in_stub_y synapse_x_stub_y synapse_right synapse_left synapse_logic_vss_x
 
     set saved_units [units]
     units internal
@@ -134,23 +190,44 @@ proc draw_synapse {} {
 
     # w is a finger's width in the generator
     set cascode [sky130::sky130_fd_pr__pfet_01v8_lvt_defaults]
-    dict set cascode w 12.5
-    dict set cascode l 2
-    dict set cascode nf 4
+    dict set cascode w 6.25
+    dict set cascode l 1
+    dict set cascode nf 2
+
+    set header [sky130::sky130_fd_pr__pfet_01v8_defaults]
+    dict set header w 10
+    dict set header l 0.5
+    dict set header nf 2
 
     set bias [sky130::sky130_fd_pr__nfet_01v8_defaults]
     dict set bias w 5.5
     dict set bias l 0.15
     dict set bias nf 2
 
+    set logic_p [sky130::sky130_fd_pr__pfet_01v8_defaults]
+    dict set logic_p w 2
+    dict set logic_p l 0.15
+    dict set logic_p nf 1
+
+    set logic_n [sky130::sky130_fd_pr__nfet_01v8_defaults]
+    dict set logic_n w 2
+    dict set logic_n l 0.15
+    dict set logic_n nf 1
+
     set px $synapse_mirror_pitch_x
     set py $synapse_mirror_pitch_y
     set yc $synapse_cascode_y
+    set yh $synapse_header_y
     set xb $synapse_bias_x
     array set track $synapse_mirror_track
     array set cascode_track $synapse_cascode_track
-    array set right $synapse_vertical
-    foreach net [array names right] {
+    array set header_track $synapse_header_track
+    array set logic_track $synapse_logic_track
+    array set gate_track $synapse_gate_track
+    array set gate_vertical $synapse_gate_vertical
+    array set right $synapse_right
+    array set left $synapse_left
+    foreach net {VDD X IN} {
         set left($net) [synapse_mirror_left $right($net)]
     }
 
@@ -159,6 +236,8 @@ proc draw_synapse {} {
     #--------------------------------------------------------------------------
 
     set last_unit [expr {[llength [lindex $synapse_mirror_rows 0]] - 1}]
+    set array_left  [expr {$px - 6.145 - 0.3}]
+    set array_right [expr {($last_unit - 1) * $px + 6.145 + 0.3}]
     for {set row 0} {$row < 2} {incr row} {
         set y [expr {$row * $py}]
         for {set unit 0} {$unit <= $last_unit} {incr unit} {
@@ -167,21 +246,16 @@ proc draw_synapse {} {
             synapse_device $name sky130_fd_pr__pfet_01v8_lvt $mirror $x $y
 
             # source strip on the left, drain strip on the right
-            set source [expr {$x - 6.145}]
-            set drain  [expr {$x + 6.145}]
-            synapse_via1 $source [expr {$y + $track(VDD)}]
-            switch -glob $name {
-                MP1* { synapse_via1 $drain [expr {$y + $track(DRAIN1)}] }
-                MP2* { synapse_via1 $drain [expr {$y + $track(DRAIN2)}] }
-                DUMMY* {
-                    synapse_via1 $drain [expr {$y + $track(VDD)}]
+            lassign [synapse_unit_nets $name] source drain
+            synapse_via1 [expr {$x - 6.145}] [expr {$y + $track($source)}]
+            synapse_via1 [expr {$x + 6.145}] [expr {$y + $track($drain)}]
 
-                    # gate to source at the contact away from the X bar
-                    if {$row == 0} {
-                        synapse_paint metal1 [expr {$x - 6.26}] [expr {$y - 3.435}] [expr {$x - 5.7}] [expr {$y - 2.9}]
-                    } else {
-                        synapse_paint metal1 [expr {$x - 6.26}] [expr {$y + 2.9}] [expr {$x - 5.7}] [expr {$y + 3.435}]
-                    }
+            # dummy gate to source at the contact away from the X bar
+            if {[string match DUMMY* $name]} {
+                if {$row == 0} {
+                    synapse_paint metal1 [expr {$x - 6.26}] [expr {$y - 3.435}] [expr {$x - 5.7}] [expr {$y - 2.9}]
+                } else {
+                    synapse_paint metal1 [expr {$x - 6.26}] [expr {$y + 2.9}] [expr {$x - 5.7}] [expr {$y + 3.435}]
                 }
             }
         }
@@ -191,18 +265,21 @@ proc draw_synapse {} {
     synapse_gate_bar [expr {$px - 5.98}] 3.205 [expr {($last_unit - 1) * $px + 5.98}] [expr {$py - 3.205}] \
         0.3 $synapse_x_stub_y $left(X) $right(X)
 
-    # row tracks
+    # row tracks: sources to the left, drains to the right
     foreach row {0 1} {
-        foreach net {VDD DRAIN1 DRAIN2} {
-            synapse_track [expr {$left($net) - 0.3}] [expr {$right($net) + 0.3}] \
-                [expr {$row * $py + $track($net)}]
+        set y [expr {$row * $py}]
+        foreach {net offset} $synapse_mirror_track {
+            switch -glob $net {
+                VDD     { synapse_track [expr {$left(VDD) - 0.3}] [expr {$right(VDD) + 0.3}] [expr {$y + $offset}] }
+                SOURCE* { synapse_track [expr {$left($net) - 0.3}] $array_right [expr {$y + $offset}] }
+                DRAIN*  { synapse_track $array_left [expr {$right($net) + 0.3}] [expr {$y + $offset}] }
+            }
         }
     }
 
     # N-well ring to VDD on both outer edges, 6.715 um from the end units' centres
     foreach ring_x [list -6.715 [expr {$last_unit * $px + 6.715}]] {
-        synapse_paint viali [expr {$ring_x - 0.085}] -3.3 [expr {$ring_x + 0.085}] [expr {$py + 3.3}]
-        synapse_paint metal1 [expr {$ring_x - 0.115}] -3.36 [expr {$ring_x + 0.115}] [expr {$py + 3.36}]
+        synapse_ring_tie $ring_x -3.3 [expr {$py + 3.3}]
         synapse_via1 $ring_x $track(VDD)
         synapse_via1 $ring_x [expr {$py + $track(VDD)}]
     }
@@ -211,52 +288,119 @@ proc draw_synapse {} {
     # Cascodes
     #--------------------------------------------------------------------------
 
+    set pitch $synapse_cascode_pitch_x
     set last_cascode [expr {[llength $synapse_cascode_row] - 1}]
-    set first_x [expr {$synapse_axis_x - $last_cascode / 2.0 * $synapse_cascode_pitch_x}]
+    set first_x [expr {$synapse_axis_x - $last_cascode / 2.0 * $pitch}]
     for {set unit 0} {$unit <= $last_cascode} {incr unit} {
         set name [lindex $synapse_cascode_row $unit]
-        set x [expr {$first_x + $unit * $synapse_cascode_pitch_x}]
+        set x [expr {$first_x + $unit * $pitch}]
         synapse_device $name sky130_fd_pr__pfet_01v8_lvt $cascode $x $yc
 
-        # outer columns are sources, the two inner ones drains
-        for {set column 0} {$column < 5} {incr column} {
-            set cx [expr {$x + ($column - 2) * 2.29}]
-            set is_drain [expr {$column % 2}]
-            switch -glob $name {
-                MP3* { set net [expr {$is_drain ? "X" : "DRAIN1"}] }
-                MP4* { set net [expr {$is_drain ? "OUT" : "DRAIN2"}] }
-                DUMMY* { set net VDD }
-            }
-            synapse_via1 $cx $cascode_track($net)
-        }
+        # outer columns are sources, the middle one the drain
+        lassign [synapse_unit_nets $name] source drain
+        synapse_via1 [expr {$x - 1.29}] [expr {$yc + $cascode_track($source)}]
+        synapse_via1 $x [expr {$yc + $cascode_track($drain)}]
+        synapse_via1 [expr {$x + 1.29}] [expr {$yc + $cascode_track($source)}]
 
         # dummy gate strapped to its first source column
         if {[string match DUMMY* $name]} {
-            synapse_paint metal1 [expr {$x - 4.415}] [expr {$yc + 6.455}] [expr {$x + 4.415}] [expr {$yc + 6.685}]
-            synapse_paint metal1 [expr {$x - 4.695}] [expr {$yc + 6.1}] [expr {$x - 4.3}] [expr {$yc + 6.685}]
+            synapse_paint metal1 [expr {$x - 1.125}] [expr {$yc + 3.33}] [expr {$x + 1.125}] [expr {$yc + 3.56}]
+            synapse_paint metal1 [expr {$x - 1.405}] [expr {$yc + 2.975}] [expr {$x - 1.01}] [expr {$yc + 3.56}]
         }
     }
 
-    # gate bar IN over the four cascodes, fed from both ends
-    synapse_gate_bar [expr {$first_x + $synapse_cascode_pitch_x - 4.415}] [expr {$yc + 6.455}] \
-        [expr {$first_x + ($last_cascode - 1) * $synapse_cascode_pitch_x + 4.415}] [expr {$yc + 6.8}] \
+    # gate bar IN over the twelve cascodes, fed from both ends
+    set first_active [expr {$first_x + $pitch}]
+    set last_active  [expr {$first_x + ($last_cascode - 1) * $pitch}]
+    synapse_gate_bar [expr {$first_active - 1.125}] [expr {$yc + 3.33}] \
+        [expr {$last_active + 1.125}] [expr {$yc + 3.675}] \
         0.19 $synapse_in_stub_y $left(IN) $right(IN)
 
     # row tracks; OUT stays over the output cascodes
-    foreach net {VDD X DRAIN2 DRAIN1} {
-        synapse_track [expr {$left($net) - 0.3}] [expr {$right($net) + 0.3}] $cascode_track($net)
+    synapse_track [expr {$left(VDD) - 0.3}] [expr {$right(VDD) + 0.3}] [expr {$yc + $cascode_track(VDD)}]
+    set input_right [expr {$synapse_axis_x + 1.5 * $pitch + 0.3}]
+    synapse_track [expr {$left(X) - 0.3}] $input_right [expr {$yc + $cascode_track(X)}]
+    foreach net {DRAIN1 DRAIN2_0 DRAIN2_1 DRAIN2_2 DRAIN2_3} {
+        synapse_track [expr {$first_active - 1.29 - 0.3}] [expr {$right($net) + 0.3}] \
+            [expr {$yc + $cascode_track($net)}]
     }
-    set out_left  [expr {$first_x + 2 * $synapse_cascode_pitch_x - 4.58 - 0.3}]
-    set out_right [expr {$first_x + 3 * $synapse_cascode_pitch_x + 4.58 + 0.3}]
-    synapse_track $out_left $out_right $cascode_track(OUT)
+    set out_left  [expr {$first_active - 0.3}]
+    set out_right [expr {$last_active + 0.3}]
+    synapse_track $out_left $out_right [expr {$yc + $cascode_track(OUT)}]
 
     # N-well ring to VDD on both outer edges
-    set ring_half [expr {$synapse_cascode_pitch_x / 2.0}]
-    foreach ring_x [list [expr {$first_x - $ring_half}] \
-                        [expr {$first_x + $last_cascode * $synapse_cascode_pitch_x + $ring_half}]] {
-        synapse_paint viali [expr {$ring_x - 0.085}] [expr {$yc - 6.1}] [expr {$ring_x + 0.085}] [expr {$yc + 6.1}]
-        synapse_paint metal1 [expr {$ring_x - 0.115}] [expr {$yc - 6.16}] [expr {$ring_x + 0.115}] [expr {$yc + 6.16}]
-        synapse_via1 $ring_x $cascode_track(VDD)
+    foreach ring_x [list [expr {$first_x - $pitch / 2.0}] [expr {$first_x + ($last_cascode + 0.5) * $pitch}]] {
+        synapse_ring_tie $ring_x [expr {$yc - 3.0}] [expr {$yc + 3.0}]
+        synapse_via1 $ring_x [expr {$yc + $cascode_track(VDD)}]
+    }
+
+    #--------------------------------------------------------------------------
+    # Headers
+    #--------------------------------------------------------------------------
+
+    set pitch $synapse_header_pitch_x
+    set last_header [expr {[llength $synapse_header_row] - 1}]
+    set first_x [expr {$synapse_axis_x - $last_header / 2.0 * $pitch}]
+    set gate_y [expr {$yh - 5.32}]
+    for {set unit 0} {$unit <= $last_header} {incr unit} {
+        set name [lindex $synapse_header_row $unit]
+        set x [expr {$first_x + $unit * $pitch}]
+        synapse_device $name sky130_fd_pr__pfet_01v8 $header $x $yh
+
+        # outer columns are sources on VDD, the middle one the drain
+        lassign [synapse_unit_nets $name] source drain
+        synapse_via1 [expr {$x - 0.79}] [expr {$yh + $header_track(VDD)}]
+        synapse_via1 $x [expr {$yh + $header_track($drain)}]
+        synapse_via1 [expr {$x + 0.79}] [expr {$yh + $header_track(VDD)}]
+
+        # both fingers' gates joined under the drain
+        synapse_paint metal1 [expr {$x - 0.625}] [expr {$yh - 5.435}] [expr {$x + 0.625}] [expr {$yh - 5.205}]
+        switch -glob $name {
+            DUMMY* {
+                synapse_paint metal1 [expr {$x - 0.905}] [expr {$yh - 5.435}] [expr {$x - 0.565}] [expr {$yh - 4.9}]
+                continue
+            }
+            MH1* - MH2_0 { set gate VSS }
+            MH2_*        { set gate GATE[string index $name end] }
+        }
+
+        # gate down to its metal3 track
+        synapse_via1 $x $gate_y
+        synapse_paint metal2 [expr {$x - 0.2}] [expr {$gate_track($gate) - 0.2}] [expr {$x + 0.2}] [expr {$gate_y + 0.2}]
+        synapse_via2 $x $gate_track($gate)
+        lappend gate_x($gate) $x
+    }
+
+    # header tracks: sources to the left, VDD to both sides
+    set header_right [expr {$first_x + ($last_header - 1) * $pitch + 0.3}]
+    foreach {net offset} $synapse_header_track {
+        if {$net eq "VDD"} {
+            synapse_track [expr {$left(VDD) - 0.3}] [expr {$right(VDD) + 0.3}] [expr {$yh + $offset}]
+        } else {
+            synapse_track [expr {$left($net) - 0.3}] $header_right [expr {$yh + $offset}]
+        }
+    }
+
+    # one N-well with the mirror's, as separate wells would need 1.27 um
+    synapse_paint nwell [expr {$first_x - $pitch / 2.0 - 1.6}] [expr {$yh + 5.5}] \
+        [expr {$first_x + ($last_header + 0.5) * $pitch + 1.6}] -3.5
+
+    # N-well ring to VDD on both outer edges
+    foreach ring_x [list [expr {$first_x - $pitch / 2.0}] [expr {$first_x + ($last_header + 0.5) * $pitch}]] {
+        synapse_ring_tie $ring_x [expr {$yh - 5.4}] [expr {$yh + 5.4}]
+        synapse_via1 $ring_x [expr {$yh + $header_track(VDD)}]
+    }
+
+    # gate tracks: VSS out to its vertical, GATE1 to GATE3 to the decoder
+    foreach net {VSS GATE1 GATE2 GATE3} {
+        set start [expr {[tcl::mathfunc::min {*}$gate_x($net)] - 0.3}]
+        if {$net eq "VSS"} {
+            set start [expr {$left(VSS) - 0.3}]
+            set end [expr {$synapse_logic_vss_x + 0.3}]
+        } else {
+            set end [expr {$gate_vertical($net) + 0.3}]
+        }
+        synapse_track3 $start $end $gate_track($net)
     }
 
     #--------------------------------------------------------------------------
@@ -266,41 +410,144 @@ proc draw_synapse {} {
     synapse_device MNB sky130_fd_pr__nfet_01v8 $bias $xb $yc
 
     # middle column drain X, outer columns source IN
-    synapse_via1 $xb $cascode_track(X)
-    synapse_via1 [expr {$xb - 0.48}] $synapse_in_bias_y
-    synapse_via1 [expr {$xb + 0.48}] $synapse_in_bias_y
-    synapse_track [expr {$xb - 0.61}] [expr {$right(IN) + 0.3}] $synapse_in_bias_y
+    set in_bias_y [expr {$yc + $cascode_track(IN)}]
+    synapse_via1 $xb [expr {$yc + $cascode_track(X)}]
+    synapse_via1 [expr {$xb - 0.48}] $in_bias_y
+    synapse_via1 [expr {$xb + 0.48}] $in_bias_y
+    synapse_track [expr {$left(IN) - 0.3}] [expr {$xb + 0.61}] $in_bias_y
 
     # both gate fingers to VDD around the right side of the ring
     synapse_paint metal1 [expr {$xb + 0.095}] [expr {$yc + 2.91}] [expr {$xb + 0.385}] [expr {$yc + 4.2}]
     synapse_paint metal1 [expr {$xb + 0.095}] [expr {$yc + 3.9}] [expr {$xb + 1.9}] [expr {$yc + 4.2}]
-    synapse_paint metal1 [expr {$xb + 1.6}] [expr {$cascode_track(VDD) - 0.2}] [expr {$xb + 1.9}] [expr {$yc + 4.2}]
+    synapse_paint metal1 [expr {$xb + 1.6}] [expr {$yc - 4.2}] [expr {$xb + 1.9}] [expr {$yc + 4.2}]
     synapse_paint metal1 [expr {$xb - 0.385}] [expr {$yc - 4.2}] [expr {$xb + 1.9}] [expr {$yc - 3.9}]
     synapse_paint metal1 [expr {$xb - 0.385}] [expr {$yc - 4.2}] [expr {$xb - 0.095}] [expr {$yc - 2.91}]
-    synapse_via1 [expr {$xb + 1.75}] $cascode_track(VDD)
+    synapse_via1 [expr {$xb + 1.75}] [expr {$yc + $cascode_track(VDD)}]
 
     # ptap ring to VSS on its left side
-    synapse_paint viali [expr {$xb - 1.135}] [expr {$yc - 2.5}] [expr {$xb - 0.965}] [expr {$yc + 2.5}]
-    synapse_paint metal1 [expr {$xb - 1.165}] [expr {$yc - 2.56}] [expr {$xb - 0.935}] [expr {$yc + 2.56}]
+    set vss_x [expr {$xb - 1.05}]
+    synapse_ring_tie $vss_x [expr {$yc - 2.5}] [expr {$yc + 2.5}]
+    synapse_via1 $vss_x [expr {$yc + $cascode_track(VSS)}]
+    synapse_track [expr {$left(VSS) - 0.3}] [expr {$vss_x + 0.15}] [expr {$yc + $cascode_track(VSS)}]
 
     #--------------------------------------------------------------------------
-    # Verticals on both sides
+    # Slice decoder
     #--------------------------------------------------------------------------
 
-    set span(VDD)    [list $track(VDD) $cascode_track(VDD)]
-    set span(DRAIN1) [list $track(DRAIN1) [expr {$py + $track(DRAIN1)}] $cascode_track(DRAIN1)]
-    set span(DRAIN2) [list $track(DRAIN2) [expr {$py + $track(DRAIN2)}] $cascode_track(DRAIN2)]
-    set span(X)      [list $synapse_x_stub_y $cascode_track(X)]
-    set span(IN)     [list $synapse_in_bias_y $synapse_in_stub_y]
-    lappend span(VDD) [expr {$py + $track(VDD)}]
-    foreach net {VDD DRAIN1 DRAIN2 X IN} {
-        set levels [lsort -real $span($net)]
-        foreach x [list $left($net) $right($net)] {
-            synapse_vertical $x [expr {[lindex $levels 0] - 0.3}] [expr {[lindex $levels end] + 0.3}]
+    # columns: NOR2 (MD1 MD2 over MD3 MD4), INV (MD5 over MD6), NAND2 (MD7
+    # MD8 over MD9 MD10); each column's two gates share one input
+    set yp $synapse_logic_p_y
+    set yn $synapse_logic_n_y
+    set logic_p_row {MD1 MD2 MD5 MD7 MD8}
+    set logic_n_row {MD3 MD4 MD6 MD9 MD10}
+    set logic_input {WEIGHT1 WEIGHT0 WEIGHT1 WEIGHT1 WEIGHT0}
+    set input_y(WEIGHT1) [expr {$yp - 2.6}]
+    set input_y(WEIGHT0) [expr {$yp - 3.4}]
+    for {set column 0} {$column < 5} {incr column} {
+        set column_x($column) [expr {$synapse_logic_x + $column * $synapse_logic_pitch_x}]
+        synapse_device [lindex $logic_p_row $column] sky130_fd_pr__pfet_01v8 $logic_p $column_x($column) $yp
+        synapse_device [lindex $logic_n_row $column] sky130_fd_pr__nfet_01v8 $logic_n $column_x($column) $yn
+
+        # gate of the pfet down to the gate of the nfet, then to its input
+        synapse_paint metal1 [expr {$column_x($column) - 0.145}] [expr {$yn + 1.16}] \
+            [expr {$column_x($column) + 0.145}] [expr {$yp - 1.205}]
+        synapse_via1 $column_x($column) $input_y([lindex $logic_input $column])
+
+        # the outer gate contacts grow to metal1's least area
+        synapse_paint metal1 [expr {$column_x($column) - 0.145}] [expr {$yp + 1.205}] \
+            [expr {$column_x($column) + 0.145}] [expr {$yp + 1.55}]
+        synapse_paint metal1 [expr {$column_x($column) - 0.145}] [expr {$yn - 1.505}] \
+            [expr {$column_x($column) + 0.145}] [expr {$yn - 1.16}]
+    }
+    synapse_track [expr {$column_x(0) - 0.3}] [expr {$column_x(3) + 0.3}] $input_y(WEIGHT1)
+    synapse_track [expr {$column_x(1) - 0.3}] [expr {$column_x(4) + 0.3}] $input_y(WEIGHT0)
+
+    # ring ties to the supply, with metal1 over to the source strips; the
+    # nfet tie between MD4 and MD6 takes both their strips
+    foreach {row_y tie_column tie_side strip_column strip_side} [list \
+            $yp 0 -1 0 -1  $yp 2 -1 2 -1  $yp 3 -1 3 -1  $yp 4 1 4 1 \
+            $yn 0 -1 0 -1  $yn 2 -1 2 -1  $yn 2 -1 1 1   $yn 4 1 4 1] {
+        set ring_x  [expr {$column_x($tie_column) + $tie_side * 0.79}]
+        set strip_x [expr {$column_x($strip_column) + $strip_side * 0.22}]
+        synapse_ring_tie $ring_x [expr {$row_y - 0.9}] [expr {$row_y + 0.9}]
+        synapse_paint metal1 [expr {min($ring_x, $strip_x) - 0.1}] [expr {$row_y - 0.8}] \
+            [expr {max($ring_x, $strip_x) + 0.1}] [expr {$row_y + 0.8}]
+    }
+
+    # strips joined across a ring edge: NOR_MID, GATE3, GATE1 and NAND_MID
+    foreach {row_y column} [list $yp 0 $yp 3 $yn 0 $yn 3] {
+        synapse_paint metal1 [expr {$column_x($column) + 0.12}] [expr {$row_y - 0.8}] \
+            [expr {$column_x([expr {$column + 1}]) - 0.12}] [expr {$row_y + 0.8}]
+    }
+
+    # outputs to the gate verticals on metal2
+    foreach {row_y net strip_x} [list \
+            $yp GATE1 [expr {$column_x(1) + 0.22}]  $yp GATE2 [expr {$column_x(2) + 0.22}]  $yp GATE3 [expr {$column_x(3) + 0.22}] \
+            $yn GATE1 [expr {$column_x(0) + 0.22}]  $yn GATE2 [expr {$column_x(2) + 0.22}]  $yn GATE3 [expr {$column_x(3) - 0.22}]] {
+        set y [expr {$row_y + $logic_track($net)}]
+        synapse_via1 $strip_x $y
+        synapse_track [expr {$gate_vertical($net) - 0.3}] [expr {$strip_x + 0.15}] $y
+        synapse_via2 $gate_vertical($net) $y
+    }
+
+    # supplies from the outer right ring edges
+    set supply_x [expr {$column_x(4) + 0.79}]
+    synapse_via1 $supply_x [expr {$yp + $logic_track(SUPPLY)}]
+    synapse_track [expr {$supply_x - 0.15}] [expr {$right(VDD) + 0.3}] [expr {$yp + $logic_track(SUPPLY)}]
+    synapse_via1 $supply_x [expr {$yn + $logic_track(SUPPLY)}]
+    synapse_track [expr {$supply_x - 0.15}] [expr {$synapse_logic_vss_x + 0.3}] [expr {$yn + $logic_track(SUPPLY)}]
+    synapse_via2 $synapse_logic_vss_x [expr {$yn + $logic_track(SUPPLY)}]
+    synapse_vertical $synapse_logic_vss_x [expr {$yn + $logic_track(SUPPLY) - 0.3}] [expr {$gate_track(VSS) + 0.25}]
+
+    # gate verticals from the header tracks down to the nfet row
+    foreach net {GATE1 GATE2 GATE3} {
+        synapse_vertical $gate_vertical($net) [expr {$yn + $logic_track($net) - 0.3}] \
+            [expr {$gate_track($net) + 0.25}]
+    }
+
+    #--------------------------------------------------------------------------
+    # Verticals
+    #--------------------------------------------------------------------------
+
+    set logic_vdd [expr {$yp + $logic_track(SUPPLY)}]
+    set span(VDD) [list [expr {$yh + $header_track(VDD)}] $track(VDD) [expr {$py + $track(VDD)}] \
+                       [expr {$yc + $cascode_track(VDD)}]]
+    set span(X)   [list $synapse_x_stub_y [expr {$yc + $cascode_track(X)}]]
+    set span(X,right) [list $synapse_x_stub_y]
+    set span(IN)  [list $in_bias_y $synapse_in_stub_y]
+    set span(VSS) [list [expr {$yc + $cascode_track(VSS)}]]
+    foreach net {DRAIN1 DRAIN2_0 DRAIN2_1 DRAIN2_2 DRAIN2_3} {
+        set span($net) [list $track($net) [expr {$py + $track($net)}] [expr {$yc + $cascode_track($net)}]]
+    }
+    foreach net {SOURCE1 SOURCE2_0 SOURCE2_1 SOURCE2_2 SOURCE2_3} {
+        set span($net) [list [expr {$yh + $header_track($net)}] $track($net) [expr {$py + $track($net)}]]
+    }
+
+    foreach net {VDD X IN VSS DRAIN1 DRAIN2_0 DRAIN2_1 DRAIN2_2 DRAIN2_3
+                 SOURCE1 SOURCE2_0 SOURCE2_1 SOURCE2_2 SOURCE2_3} {
+        set sides {}
+        if {[info exists left($net)]}  { lappend sides left }
+        if {[info exists right($net)]} { lappend sides right }
+        foreach side $sides {
+            set x [set ${side}($net)]
+            set levels $span($net)
+            if {[info exists span($net,$side)]} {
+                set levels $span($net,$side)
+            }
+            if {$net eq "VDD" && $side eq "right"} {
+                lappend levels $logic_vdd
+            }
+            set levels [lsort -real $levels]
+            set bottom [expr {[lindex $levels 0] - 0.3}]
+            if {$net eq "VSS"} {
+                # the header gates' VSS track joins on metal3
+                set bottom [expr {$gate_track(VSS) - 0.25}]
+            }
+            synapse_vertical $x $bottom [expr {[lindex $levels end] + 0.3}]
             foreach y $levels {
-                # The bias track reaches the right vertical only; the left
+                # The bias track reaches the left vertical only; the right
                 # one keeps its length so that both sides load IN alike.
-                if {$net eq "IN" && $x == $left(IN) && $y == $synapse_in_bias_y} {
+                if {$net eq "IN" && $side eq "right" && $y == $in_bias_y} {
                     continue
                 }
                 synapse_via2 $x $y
@@ -312,15 +559,22 @@ proc draw_synapse {} {
     # Labels
     #--------------------------------------------------------------------------
 
-    set label_y [expr {$cascode_track(X) - 1.0}]
-    synapse_label VDD metal3 [expr {$right(VDD) - 0.3}] 10.0 [expr {$right(VDD) + 0.3}] 11.0 1
-    synapse_label VSS metal1 [expr {$xb - 1.165}] [expr {$yc - 1.0}] [expr {$xb - 0.935}] [expr {$yc + 1.0}] 2
-    synapse_label IN metal3 [expr {$right(IN) - 0.3}] 23.0 [expr {$right(IN) + 0.3}] 24.0 3
-    synapse_label OUT metal2 [expr {$out_left + 1.0}] [expr {$cascode_track(OUT) - 0.2}] \
-        [expr {$out_left + 2.0}] [expr {$cascode_track(OUT) + 0.2}] 4
-    synapse_label X metal3 [expr {$right(X) - 0.3}] 10.0 [expr {$right(X) + 0.3}] 11.0
-    synapse_label DRAIN1 metal3 [expr {$right(DRAIN1) - 0.3}] 10.0 [expr {$right(DRAIN1) + 0.3}] 11.0
-    synapse_label DRAIN2 metal3 [expr {$right(DRAIN2) - 0.3}] 10.0 [expr {$right(DRAIN2) + 0.3}] 11.0
+    set out_y [expr {$yc + $cascode_track(OUT)}]
+    synapse_label VDD metal3 [expr {$right(VDD) - 0.3}] 12.0 [expr {$right(VDD) + 0.3}] 13.0 1
+    synapse_label VSS metal1 [expr {$vss_x - 0.115}] [expr {$yc - 1.0}] [expr {$vss_x + 0.115}] [expr {$yc + 1.0}] 2
+    synapse_label IN metal3 [expr {$right(IN) - 0.3}] 19.0 [expr {$right(IN) + 0.3}] 20.0 3
+    synapse_label OUT metal2 [expr {$out_left + 1.0}] [expr {$out_y - 0.2}] [expr {$out_left + 2.0}] [expr {$out_y + 0.2}] 4
+    synapse_label WEIGHT1 metal2 [expr {$column_x(0) - 0.2}] [expr {$input_y(WEIGHT1) - 0.2}] \
+        [expr {$column_x(0) + 0.2}] [expr {$input_y(WEIGHT1) + 0.2}] 5
+    synapse_label WEIGHT0 metal2 [expr {$column_x(4) - 0.2}] [expr {$input_y(WEIGHT0) - 0.2}] \
+        [expr {$column_x(4) + 0.2}] [expr {$input_y(WEIGHT0) + 0.2}] 6
+    synapse_label X metal3 [expr {$left(X) - 0.3}] 12.0 [expr {$left(X) + 0.3}] 13.0
+    foreach net {DRAIN1 DRAIN2_0 DRAIN2_1 DRAIN2_2 DRAIN2_3} {
+        synapse_label $net metal3 [expr {$right($net) - 0.3}] 12.0 [expr {$right($net) + 0.3}] 13.0
+    }
+    foreach net {SOURCE1 SOURCE2_0 SOURCE2_1 SOURCE2_2 SOURCE2_3} {
+        synapse_label $net metal3 [expr {$left($net) - 0.3}] 0.0 [expr {$left($net) + 0.3}] 1.0
+    }
 
     select clear
     units {*}$saved_units
@@ -368,12 +622,16 @@ proc draw_membrane {} {
     select top cell
     delete
 
-    # 2 x 2 MIM square centred on the origin, tops and bottoms joined
+    # 2 x 2 MIM square centred on the origin, tops and bottoms joined. Each
+    # top plate is contacted by one 2 um column of MIM contacts under a
+    # metal4 strap, because the extraction counts metal4 over the plate as
+    # load on VMEM (84 aF/um2). A full plate cost about 70 fF more.
     set params [sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
-    dict set params w  15.62
-    dict set params l  15.62
-    dict set params nx 2
-    dict set params ny 2
+    dict set params w    15.62
+    dict set params l    15.62
+    dict set params nx   2
+    dict set params ny   2
+    dict set params ccov 13
     membrane_place sky130_fd_pr__cap_mim_m3_1 xc1 $params 0 0
 
     # Reset switch at the VMEM corner. The generator's w is per finger and
@@ -441,39 +699,40 @@ proc draw_membrane {} {
 # Floor plan (um)
 #------------------------------------------------------------------------------
 
+# The tail row lies above the pair and the loads below it, so x and y drop
+# straight to the loads without crossing a P row. M7 and M6 stand in a row
+# of their own beside M8, with b on one straight track from M5 to M6.
 # Units of one row abut on their guard rings, so every pitch is a
 # FIXED_BBOX width. Rings of different devices never share an edge, because
 # their contact rows do not line up (licon.2).
 set comparator_axis_x   40.98   ;# pair, loads and the x riser
-set comparator_pair_y   5.16    ;# rings 0.5 um apart, N-wells merged
-set comparator_load_y   -5.6
-set comparator_stage_y  -5.0    ;# M5 and M8
+set comparator_pair_y   -5.16   ;# rings 0.5 um below the tail row, N-wells merged
+set comparator_load_y   -11.76  ;# ring gap to the pair's N-well as to a P row
 
 # pair row, left to right, A = M1 and B = M2
 set comparator_pair_row {DUMMY_PL M1A M2A M2B M1B DUMMY_PR}
 
-# tail row: name, fingers, left edge; M7 follows M6's right edge
+# tail row: name, fingers, left edge
 set comparator_tail_row {
-    MTA 15 0.0
-    MTB 15 20.49
-    M6  15 40.98
+    MTA 15 20.49
+    MTB 15 40.98
 }
-set comparator_m5_x  44.2
-set comparator_m8_x  46.3
+
+# M5 and M8 beside the loads, offsets from the axis
+set comparator_m5_dx 3.22
+set comparator_m8_dx 5.32
 set comparator_m5_w  2.6
+set comparator_m7_x  49.0       ;# N-well joined to the pair's
 
-# metal2 tracks over the pair row, offsets from its centre
-set comparator_pair_track {INN -2.32 tail -1.05 x -0.35 y 0.35 INP 2.32}
+# metal2 tracks over the pair row, offsets from its centre. INN lies on the
+# side away from the loads, so that the y riser does not cross it.
+set comparator_pair_track {INN 2.32 tail 1.05 x 0.35 y -0.35 INP -2.32}
 
-# metal2 tracks over the tail row, absolute
-set comparator_tail_track {VDD -0.6 drain 0.6}
+# metal2 tracks over a P row, offsets from its centre
+set comparator_row_track {VDD -0.6 drain 0.6}
 
 # metal3 risers
-set comparator_riser {VDD 34.22 tail 38.56 x 40.98 y 42.6 b 45.3}
-
-set comparator_y_track  -7.0    ;# load drain to M5 gate
-set comparator_b_gate_y 1.32    ;# over M7's gate contact
-set comparator_vss_y    -8.385  ;# bottom side of the load ring
+set comparator_riser {VDD 34.22 tail 38.56 x 40.98 y 42.6 M6_VBP 56.0 M6_VDD 58.0}
 
 #------------------------------------------------------------------------------
 # Helpers
@@ -564,81 +823,70 @@ proc comparator_params {device w l nf} {
 # Cell
 #------------------------------------------------------------------------------
 
+# P unit strips alternate from VDD on the left at a 1.29 um pitch, and the
+# odd ones take the row's drain track. Returns the row's right edge.
+proc comparator_p_row {name fingers left y} {
+    global comparator_row_track
+    array set track $comparator_row_track
+    set unit  [comparator_params pfet_01v8_lvt 2 1 $fingers]
+    set width [expr {1.29 * $fingers + 1.14}]
+    comparator_place sky130_fd_pr__pfet_01v8_lvt $name $unit [expr {$left + $width / 2}] $y
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set sx [expr {$left + 0.57 + 1.29 * $strip}]
+        if {$strip % 2 == 0} {
+            comparator_via1 $sx [expr {$y + $track(VDD)}]
+        } else {
+            comparator_via1 $sx [expr {$y + $track(drain)}]
+        }
+    }
+    return [expr {$left + $width}]
+}
+
 proc draw_comparator {} {
-    global comparator_axis_x comparator_pair_y comparator_load_y comparator_stage_y
-    global comparator_pair_row comparator_tail_row comparator_m5_x comparator_m5_w comparator_m8_x
-    global comparator_pair_track comparator_tail_track comparator_riser
-    global comparator_y_track comparator_b_gate_y comparator_vss_y
+    global comparator_axis_x comparator_pair_y comparator_load_y
+    global comparator_pair_row comparator_tail_row comparator_m5_dx comparator_m8_dx
+    global comparator_m5_w comparator_m7_x
+    global comparator_pair_track comparator_row_track comparator_riser
 
     load comparator
     select top cell
     delete
 
     array set pair_track $comparator_pair_track
-    array set tail_track $comparator_tail_track
+    array set row_track $comparator_row_track
     array set riser $comparator_riser
     set xa $comparator_axis_x
     set yp $comparator_pair_y
     set yl $comparator_load_y
-    set ys $comparator_stage_y
+    set ys [expr {$yl + 0.6}]          ;# M5 and M8
+    set y_track [expr {$yl - 1.4}]     ;# load drain to M5 gate
+    set vss_y [expr {$yl - 2.785}]     ;# bottom side of the load ring
+    set b_y [expr {$ys + 0.75}]
+    set yc [expr {$b_y - $row_track(drain)}]   ;# M7 and M6 row
 
     # w is a finger's width in the generator
     set pair   [comparator_params pfet_01v8_lvt 4 0.35 2]
-    set unit   [comparator_params pfet_01v8_lvt 2 1 15]
     set driver [comparator_params pfet_01v8_lvt 2 0.35 1]
     set load   [comparator_params nfet_01v8 4 0.5 1]
     set stage  [comparator_params nfet_01v8 $comparator_m5_w 0.15 1]
     set output [comparator_params nfet_01v8 0.42 0.15 1]
 
     #--------------------------------------------------------------------------
-    # Tail and second-stage load: 45 P units in one row
+    # Tail: 30 P units in one row over the pair
     #--------------------------------------------------------------------------
 
-    # Strips alternate from VDD on the left at a 1.29 um pitch; gates take
-    # VBP on the bottom contacts.
+    set row_left [lindex $comparator_tail_row 2]
     foreach {name fingers left} $comparator_tail_row {
-        dict set unit nf $fingers
-        set width [expr {1.29 * $fingers + 1.14}]
-        comparator_place sky130_fd_pr__pfet_01v8_lvt $name $unit [expr {$left + $width / 2}] 0
-        for {set strip 0} {$strip <= $fingers} {incr strip} {
-            set sx [expr {$left + 0.57 + 1.29 * $strip}]
-            if {$strip % 2 == 0} {
-                comparator_via1 $sx $tail_track(VDD)
-            } else {
-                comparator_via1 $sx $tail_track(drain)
-            }
-        }
+        set row_end [comparator_p_row $name $fingers $left 0]
     }
-    set row_end [expr {$left + $width}]
-    comparator_paint metal1 0.735 -1.475 [expr {$row_end - 0.735}] -1.155
-
-    # M7 closes the row; its top gate contact takes b, and M8 sits under it
-    set m7 [expr {$row_end + 0.89}]
-    set riser(OUT) [expr {$row_end + 2.13}]
-    comparator_place sky130_fd_pr__pfet_01v8_lvt M7 $driver $m7 0
-    set m7_source [expr {$m7 - 0.32}]
-    set m7_drain  [expr {$m7 + 0.32}]
-    comparator_via1 $m7_source $tail_track(VDD)
-    comparator_via1 $m7_drain $tail_track(drain)
-    comparator_via1 $m7 $comparator_b_gate_y
-    comparator_pad $m7 -1.475 -1.155
-
-    # row tracks
-    set b_strap [expr {$row_end + 0.13}]
-    comparator_track 0.37 [expr {$m7_source + 0.2}] $tail_track(VDD)
-    comparator_track 1.66 40.61 $tail_track(drain)
-    comparator_track 42.64 [expr {$b_strap + 0.2}] $tail_track(drain)
-    comparator_track [expr {$m7_drain - 0.2}] [expr {$riser(OUT) + 0.3}] $tail_track(drain)
-    comparator_paint metal2 [expr {$b_strap - 0.2}] $tail_track(drain) [expr {$b_strap + 0.2}] \
-        [expr {$comparator_b_gate_y + 0.2}]
-    comparator_track [expr {$b_strap - 0.2}] [expr {$m7 + 0.2}] $comparator_b_gate_y
+    comparator_paint metal1 [expr {$row_left + 0.735}] -1.475 [expr {$row_end - 0.735}] -1.155
+    comparator_track [expr {$row_left + 0.37}] [expr {$row_end - 0.37}] $row_track(VDD)
+    comparator_track [expr {$row_left + 1.66}] [expr {$row_end - 0.37}] $row_track(drain)
 
     # N-well ring to VDD along the bottom, strapped to the VDD track
-    comparator_ring 0.0 -1.83 [expr {$row_end + 1.78}] -1.83
-    foreach strap_x {20.49 40.98} {
-        comparator_via1 $strap_x -1.83
-        comparator_paint metal2 [expr {$strap_x - 0.2}] -1.83 [expr {$strap_x + 0.2}] $tail_track(VDD)
-    }
+    comparator_ring $row_left -1.83 $row_end -1.83
+    comparator_via1 $xa -1.83
+    comparator_paint metal2 [expr {$xa - 0.2}] -1.83 [expr {$xa + 0.2}] $row_track(VDD)
 
     #--------------------------------------------------------------------------
     # Input pair with dummies
@@ -679,8 +927,8 @@ proc draw_comparator {} {
     set m1_right [expr {$xa + 1.5 * 2.42}]
     set m2_left  [expr {$xa - 0.5 * 2.42}]
     set m2_right [expr {$xa + 0.5 * 2.42}]
-    set row_left  [expr {$xa - 3 * 2.42}]
-    set row_right [expr {$xa + 3 * 2.42}]
+    set pair_left  [expr {$xa - 3 * 2.42}]
+    set pair_right [expr {$xa + 3 * 2.42}]
 
     # row tracks; y runs on to its riser
     comparator_track [expr {$m1_left - 0.84}] [expr {$m1_right + 0.84}] [expr {$yp + $pair_track(tail)}]
@@ -689,10 +937,10 @@ proc draw_comparator {} {
     comparator_track [expr {$m1_left - 0.2}] [expr {$m1_right + 0.2}] [expr {$yp + $pair_track(INP)}]
     comparator_track [expr {$m2_left - 0.2}] [expr {$m2_right + 0.2}] [expr {$yp + $pair_track(INN)}]
 
-    # N-well ring to VDD along the top, down to the tail row's VDD track
-    comparator_ring $row_left [expr {$yp + 2.83}] $row_right [expr {$yp + 2.83}]
+    # N-well ring to VDD along the top, up to the tail row's VDD track
+    comparator_ring $pair_left [expr {$yp + 2.83}] $pair_right [expr {$yp + 2.83}]
     comparator_via1 $riser(VDD) [expr {$yp + 2.83}]
-    comparator_riser $riser(VDD) $tail_track(VDD) [expr {$yp + 2.83}]
+    comparator_riser $riser(VDD) $row_track(VDD) [expr {$yp + 2.83}]
 
     #--------------------------------------------------------------------------
     # Loads M3 and M4 side by side
@@ -709,7 +957,7 @@ proc draw_comparator {} {
     comparator_via1 $xa [expr {$yl + 2.32}]
 
     # M4's inner strip is y
-    comparator_via1 [expr {$m4_x - 0.395}] $comparator_y_track
+    comparator_via1 [expr {$m4_x - 0.395}] $y_track
 
     # sources to the ring sides
     set ring_left  [expr {$m3_x - 0.965}]
@@ -718,25 +966,23 @@ proc draw_comparator {} {
     comparator_paint metal1 [expr {$m4_x + 0.28}] [expr {$yl - 0.3}] [expr {$ring_right + 0.115}] [expr {$yl + 0.3}]
     comparator_ring $ring_left [expr {$yl - 2.785}] $ring_left [expr {$yl + 2.785}]
     comparator_ring $ring_right [expr {$yl - 2.785}] $ring_right [expr {$yl + 2.785}]
-    comparator_ring $ring_left $comparator_vss_y $ring_right $comparator_vss_y 0.4
+    comparator_ring $ring_left $vss_y $ring_right $vss_y 0.4
 
     #--------------------------------------------------------------------------
     # Second stage M5 and output pull-down M8
     #--------------------------------------------------------------------------
 
-    # The generator's contacts and ring follow the finger width. M5 and M8
-    # sit beside the loads so that y and b stay short.
-    set m5 $comparator_m5_x
-    set m8 $comparator_m8_x
+    # The generator's contacts and ring follow the finger width.
+    set m5 [expr {$xa + $comparator_m5_dx}]
+    set m8 [expr {$xa + $comparator_m8_dx}]
     set m5_gate [expr {$comparator_m5_w / 2 + 0.16}]
     set m5_ring [expr {$comparator_m5_w / 2 + 0.785}]
-    set b_y     [expr {$ys + 0.75}]
     comparator_place sky130_fd_pr__nfet_01v8 M5 $stage $m5 $ys
     comparator_pad $m5 [expr {$ys + $m5_gate}] [expr {$ys + $m5_gate + 0.32}]
 
     # gate down over the ring to the y track, drain strip straight to b
-    comparator_paint metal1 [expr {$m5 - 0.16}] [expr {$comparator_y_track - 0.16}] [expr {$m5 + 0.16}] [expr {$ys - $m5_gate}]
-    comparator_via1 $m5 $comparator_y_track
+    comparator_paint metal1 [expr {$m5 - 0.16}] [expr {$y_track - 0.16}] [expr {$m5 + 0.16}] [expr {$ys - $m5_gate}]
+    comparator_via1 $m5 $y_track
     comparator_via1 [expr {$m5 + 0.22}] $b_y
     comparator_paint metal1 [expr {$m5 - 0.79 - 0.115}] [expr {$ys - 0.3}] [expr {$m5 - 0.105}] [expr {$ys + 0.3}]
     comparator_ring [expr {$m5 - 0.79}] [expr {$ys - $m5_ring}] [expr {$m5 - 0.79}] [expr {$ys + $m5_ring}]
@@ -744,48 +990,82 @@ proc draw_comparator {} {
     comparator_place sky130_fd_pr__nfet_01v8 M8 $output $m8 $ys
     comparator_pad $m8 [expr {$ys - 0.69}] [expr {$ys - 0.37}]
 
-    # gate contact widened up to b, drain right to OUT
+    # gate contact widened up to b
     comparator_paint metal1 [expr {$m8 - 0.16}] [expr {$ys + 0.37}] [expr {$m8 + 0.16}] [expr {$b_y + 0.16}]
     comparator_via1 $m8 $b_y
-    comparator_track [expr {$m5 + 0.02}] [expr {$m8 + 0.2}] $b_y
-    set out_x [expr {$m8 + 1.3}]
-    comparator_paint metal1 [expr {$m8 + 0.105}] [expr {$ys - 0.16}] [expr {$out_x + 0.16}] [expr {$ys + 0.16}]
-    comparator_via1 $out_x $ys
-    comparator_track [expr {$out_x - 0.2}] [expr {$riser(OUT) + 0.3}] $ys
     comparator_paint metal1 [expr {$m8 - 0.79 - 0.115}] [expr {$ys - 0.16}] [expr {$m8 - 0.105}] [expr {$ys + 0.16}]
     comparator_ring [expr {$m8 - 0.79}] [expr {$ys - 0.995}] [expr {$m8 - 0.79}] [expr {$ys + 0.995}]
 
     # y track and VSS bus under the rings
-    comparator_track [expr {$m4_x - 0.595}] [expr {$m5 + 0.2}] $comparator_y_track
-    comparator_paint metal1 [expr {$ring_right - 0.115}] [expr {$comparator_vss_y - 0.115}] \
-        [expr {$m8 - 0.79 + 0.115}] [expr {$comparator_vss_y + 0.115}]
+    comparator_track [expr {$m4_x - 0.595}] [expr {$m5 + 0.2}] $y_track
+    comparator_paint metal1 [expr {$ring_right - 0.115}] [expr {$vss_y - 0.115}] \
+        [expr {$m8 - 0.79 + 0.115}] [expr {$vss_y + 0.115}]
     foreach side_x [list [expr {$m5 - 0.79}] [expr {$m8 - 0.79}]] {
-        comparator_paint metal1 [expr {$side_x - 0.115}] [expr {$comparator_vss_y - 0.115}] \
+        comparator_paint metal1 [expr {$side_x - 0.115}] [expr {$vss_y - 0.115}] \
             [expr {$side_x + 0.115}] [expr {$ys - 0.9}]
     }
+
+    #--------------------------------------------------------------------------
+    # Inverter pull-up M7 and second-stage load M6 in one P row
+    #--------------------------------------------------------------------------
+
+    # M7's left strip is OUT and its top gate contact takes b; M6 follows
+    # with VDD on its first strip, next to M7's source.
+    set m7 $comparator_m7_x
+    set m6_left [expr {$m7 + 0.89}]
+    comparator_place sky130_fd_pr__pfet_01v8_lvt M7 $driver $m7 $yc
+    set m6_right [comparator_p_row M6 15 $m6_left $yc]
+    comparator_via1 [expr {$m7 + 0.32}] [expr {$yc + $row_track(VDD)}]
+    comparator_via1 $m7 [expr {$yc + 1.32}]
+    comparator_pad $m7 [expr {$yc - 1.475}] [expr {$yc - 1.155}]
+    comparator_paint metal1 [expr {$m6_left + 0.735}] [expr {$yc - 1.475}] \
+        [expr {$m6_right - 0.735}] [expr {$yc - 1.155}]
+
+    # b from M5 along the row to M6's last strip. OUT stays on metal1 from
+    # M8's drain to M7's, under b, because every fF between them counts
+    # about ten times through the inverter's gain.
+    comparator_track [expr {$m5 + 0.02}] [expr {$m6_right - 0.37}] $b_y
+    comparator_paint metal2 [expr {$m7 - 0.2}] $b_y [expr {$m7 + 0.2}] [expr {$yc + 1.32}]
+    comparator_paint metal1 [expr {$m8 + 0.105}] [expr {$ys - 0.16}] [expr {$m7 - 0.2}] [expr {$ys + 0.16}]
+    comparator_track [expr {$m7 + 0.12}] [expr {$m6_right - 0.37}] [expr {$yc + $row_track(VDD)}]
+
+    # The N-well meets the pair's at the corner, where two wells would need
+    # 1.27 um between them (nwell.2a).
+    comparator_paint nwell [expr {$pair_right - 0.6}] [expr {$yc + 1.4}] [expr {$m7 - 0.4}] [expr {$yp - 2.6}]
+
+    # N-well ring to VDD along the bottom
+    comparator_ring [expr {$m7 - 0.89}] [expr {$yc - 1.83}] $m6_right [expr {$yc - 1.83}]
+    comparator_via1 $m6_left [expr {$yc - 1.83}]
+    comparator_paint metal2 [expr {$m6_left - 0.2}] [expr {$yc - 1.83}] [expr {$m6_left + 0.2}] \
+        [expr {$yc + $row_track(VDD)}]
 
     #--------------------------------------------------------------------------
     # Risers
     #--------------------------------------------------------------------------
 
-    comparator_riser $riser(tail)  $tail_track(drain) [expr {$yp + $pair_track(tail)}]
-    comparator_riser $riser(x)     [expr {$yl + 2.32}] [expr {$yp + $pair_track(x)}]
-    comparator_riser $riser(y)     $comparator_y_track [expr {$yp + $pair_track(y)}]
-    comparator_riser $riser(b)     $b_y $tail_track(drain)
-    comparator_riser $riser(OUT)   $ys $tail_track(drain)
+    comparator_riser $riser(tail) $row_track(drain) [expr {$yp + $pair_track(tail)}]
+    comparator_riser $riser(x)    [expr {$yl + 2.32}] [expr {$yp + $pair_track(x)}]
+    comparator_riser $riser(y)    $y_track [expr {$yp + $pair_track(y)}]
+
+    # VBP and VDD of the M6 row from the tail row
+    comparator_via1 $riser(M6_VBP) -1.315
+    comparator_via1 $riser(M6_VBP) [expr {$yc - 1.315}]
+    comparator_riser $riser(M6_VBP) -1.315 [expr {$yc - 1.315}]
+    comparator_riser $riser(M6_VDD) $row_track(VDD) [expr {$yc + $row_track(VDD)}]
 
     #--------------------------------------------------------------------------
     # Labels
     #--------------------------------------------------------------------------
 
-    comparator_pin VDD metal2 5.0 [expr {$tail_track(VDD) - 0.2}] 6.0 [expr {$tail_track(VDD) + 0.2}] 1
-    comparator_pin VSS metal1 40.0 [expr {$comparator_vss_y - 0.115}] 41.0 [expr {$comparator_vss_y + 0.115}] 2
+    set pin_x [expr {$row_left + 4.5}]
+    comparator_pin VDD metal2 $pin_x [expr {$row_track(VDD) - 0.2}] [expr {$pin_x + 1.0}] [expr {$row_track(VDD) + 0.2}] 1
+    comparator_pin VSS metal1 40.0 [expr {$vss_y - 0.115}] 41.0 [expr {$vss_y + 0.115}] 2
     comparator_pin INP metal2 [expr {$xa - 0.5}] [expr {$yp + $pair_track(INP) - 0.2}] \
         [expr {$xa + 0.5}] [expr {$yp + $pair_track(INP) + 0.2}] 3
     comparator_pin INN metal2 [expr {$xa - 0.5}] [expr {$yp + $pair_track(INN) - 0.2}] \
         [expr {$xa + 0.5}] [expr {$yp + $pair_track(INN) + 0.2}] 4
-    comparator_pin VBP metal1 5.0 -1.475 6.0 -1.155 5
-    comparator_pin OUT metal3 [expr {$riser(OUT) - 0.3}] -2.5 [expr {$riser(OUT) + 0.3}] -1.5 6
+    comparator_pin VBP metal1 $pin_x -1.475 [expr {$pin_x + 1.0}] -1.155 5
+    comparator_pin OUT metal1 [expr {$m8 + 1.0}] [expr {$ys - 0.16}] [expr {$m8 + 1.6}] [expr {$ys + 0.16}] 6
     comparator_pin tail metal2 [expr {$xa - 0.5}] [expr {$yp + $pair_track(tail) - 0.2}] \
         [expr {$xa + 0.5}] [expr {$yp + $pair_track(tail) + 0.2}]
 }
