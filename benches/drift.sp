@@ -12,9 +12,14 @@
 .include logic.spice
 .include config_default.spice
 
+* The logic's mode outputs hold 01 and 000 through every run, so after a
+* reset d_cosim sends them no event and their bridges would start the next
+* run at 0. The bench holds the mode lines itself.
+.include modes_default.spice
+
 xlogic spike rst_a cfg_w1 cfg_w0 cfg_l2 cfg_l1 cfg_l0 fail_a done_a fsm_cal
 +      fsm_code5 fsm_code4 fsm_code3 fsm_code2 fsm_code1 fsm_code0
-+      weight1_d weight0_d leak2_d leak1_d leak0_d calibration_logic
++      logic_weight1 logic_weight0 logic_leak2 logic_leak1 logic_leak0 calibration_logic
 
 * supplies and references (vddl feeds the bench logic and loads only)
 vdd    vdd   0 {vdd}

@@ -81,6 +81,13 @@ set trip = "$&trip"
 * ramps quasi-statically, so 10 mV is enough there. At 2 uA the run goes on
 * after the reset to 0.4 V, the line through 0.1 and 0.4 V giving the
 * voltage that the reset leaves.
+*
+* Every dead time is counted from 10 uV under the level at which the
+* slowest ramp, 30 nA, fires: the peak of VMEM before RST leaves 0.15 V,
+* below any switch threshold. The one-shot sets on COMP well below
+* mid-rail, so that level can lie a fraction of a mV under the static trip
+* of the threshold deck (0.3 mV at ff_hot), which the 30 nA ramp would
+* reach only after its reset began.
 foreach current 30n 100n 300n 1u 2u 5u 10u
   let slope  = $current / 2p
   let margin = slope * 200n
@@ -99,7 +106,14 @@ foreach current 30n 100n 300n 1u 2u 5u 10u
   alterparam vstart = $&start
   reset
   tran 0.1n $&tstop 0 0.25n
-  meas tran tcross when v(vmem)=$trip rise=1
+  if $current = 30n
+    meas tran tfire when v(rst)=0.15 rise=1
+    meas tran trip_ramp max v(vmem) from=0 to=tfire
+    echo "trip_ramp_v = $&trip_ramp"
+    let crossing_level = trip_ramp - 10u
+    set crossing = "$&crossing_level"
+  end
+  meas tran tcross when v(vmem)=$crossing rise=1
   meas tran trise  when v(rst)=v(half) rise=1
   meas tran tfall  when v(rst)=v(half) fall=1
   let t_d     = tfall - tcross

@@ -102,12 +102,14 @@ def thresholds(base, header, netlist):
 def firing(base, header, netlist, trip):
     names = [f"{kind}_{mp.current_name(current)}" for current in DELAY_CURRENTS for kind in ("t_d", "t_reset")]
     log = run(base / "firing", deck("firing.sp", header, netlist, params={"trip": f"{trip:.6f}"}))
-    found = mp.read_figures(log, names + ["v_0_v"])
+    found = mp.read_figures(log, names + ["v_0_v", "trip_ramp_v"])
     delays = [(current, found[f"t_d_{mp.current_name(current)}"]) for current in DELAY_CURRENTS]
     for current, delay in delays:
         if not 0 < delay < 100e-9:
             raise BenchError(f"dead time {delay:g} s at {current:g} A")
-    return delays, found[f"t_reset_{mp.current_name(RESET_CURRENT)}"], found["v_0_v"]
+    if abs(found["trip_ramp_v"] - trip) > 0.01:
+        raise BenchError(f"the 30 nA ramp trips at {found['trip_ramp_v']:g} V, {trip:g} V in the static deck")
+    return delays, found[f"t_reset_{mp.current_name(RESET_CURRENT)}"], found["v_0_v"], found["trip_ramp_v"]
 
 
 def synapse(base, header, netlist, level):
@@ -190,8 +192,9 @@ def main():
 
     try:
         header = header_path.read_text()
-        levels, trip, v_os = thresholds(base, header, netlist)
-        delays, t_reset, v_0 = firing(base, header, netlist, trip)
+        levels, trip, _ = thresholds(base, header, netlist)
+        delays, t_reset, v_0, trip_ramp = firing(base, header, netlist, trip)
+        v_os = trip_ramp - levels[32]
         mid_ramp = (trip + v_0) / 2
         gains = synapse(base, header, netlist, mid_ramp)
         c_m = membrane(base, header, netlist, gains)
@@ -202,6 +205,7 @@ def main():
             f"Written by benches/model.py at {corner} ({conditions}).",
             *netlist_origin(netlist),
             "C_m from the neuron's VMEM ramp at 2 uA, 0.1 to 0.4 V, over the synapse gain there.",
+            "V_os and every t_d from the level at which a 30 nA ramp fires.",
             f"Synapse gain with OUT at mid-ramp, {mid_ramp:.4f} V; weight ratios at 1 uA with OUT at 0.35 V.",
         ]
         text = mp.parameters_text(f"parameters_{corner}.txt", notes, c_m, v_os, v_0, t_reset, gains, delays, levels,

@@ -28,7 +28,10 @@ vc2    code2_d 0 {vdd * (floor(code / 4) - 2 * floor(code / 8))}
 vc1    code1_d 0 {vdd * (floor(code / 2) - 2 * floor(code / 4))}
 vc0    code0_d 0 {vdd * (code - 2 * floor(code / 2))}
 
-.ic v(xdut.vmem) = 0
+* Each run starts VMEM 40 mV below its code's threshold, so the first spike,
+* which the measurement leaves out, comes within a fifth of a period.
+.param vmem0 = {0.96 * (96 + code) / 256 - 0.04}
+.ic v(xdut.vmem) = {vmem0}
 
 .control
 set wr_singlescale
@@ -42,30 +45,30 @@ save v(spike)
 alterparam code = 32
 alterparam ipix = 1u
 reset
-tran 1n 8u 0 0.25n
+tran 1n 7u 0 0.25n
 wrdata transfer_c32_1u.txt v(spike)
 
 alterparam ipix = 2u
 reset
-tran 1n 4u 0 0.25n
+tran 1n 3.5u 0 0.25n
 wrdata transfer_c32_2u.txt v(spike)
 
 alterparam ipix = 5u
 reset
-tran 1n 2u 0 0.25n
+tran 1n 1.7u 0 0.25n
 wrdata transfer_c32_5u.txt v(spike)
 
 * code 32 at 100 nA
 alterparam ipix = 0.1u
 reset
-tran 10n 52u 0 0.25n
+tran 10n 40u 0 0.25n
 wrdata transfer_c32_100n.txt v(spike)
 
 * trim reach at 2 uA
 alterparam ipix = 2u
 alterparam code = 0
 reset
-tran 1n 4u 0 0.25n
+tran 1n 3u 0 0.25n
 wrdata transfer_c0_2u.txt v(spike)
 
 alterparam code = 63

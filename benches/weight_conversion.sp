@@ -2,9 +2,10 @@
 *------------------------------------------------------------------------------
 * weight_conversion.sp   Calibrated rate error with the synaptic weight set
 *------------------------------------------------------------------------------
-* Calibration runs at weight 1 as in the conversion bench. With the clock
-* stopped after DONE, the configuration then asks for weight 2 at 2.5 uA and
-* 5 uA (5 and 10 uA on the membrane), and weight 0.5 at 100 nA (50 nA).
+* WEIGHT = 00 stands at the logic's inputs from the start, so calibration
+* runs at the default weight 1 and weight 0.5 reaches the synapse at DONE,
+* with the pixel at 100 nA (50 nA on the membrane). With the clock stopped,
+* the configuration then asks for weight 2 at 2.5 uA and 5 uA (5 and 10 uA).
 
 .include ../spice/alkif_neuron.spice
 .include fixture.spice
@@ -22,17 +23,17 @@ ibias  ibias 0 1u
 
 .param trelease = 100n
 
-* WEIGHT 01 to 27 us, 11 to 33 us, then 00; leak off
-vcfg_w1 cfg_w1 0 pwl(0 0 27u 0 27.1u {vdd} 33u {vdd} 33.1u 0)
-vcfg_w0 cfg_w0 0 pwl(0 {vdd} 33u {vdd} 33.1u 0)
+* WEIGHT 00 to 100 us, then 11; leak off
+vcfg_w1 cfg_w1 0 pwl(0 0 100u 0 100.1u {vdd})
+vcfg_w0 cfg_w0 0 pwl(0 0 100u 0 100.1u {vdd})
 vcfg_l2 cfg_l2 0 0
 vcfg_l1 cfg_l1 0 0
 vcfg_l0 cfg_l0 0 0
 
 * pixel sink, sensed for the post script. The slow level holds 50 kHz, so it
-* runs 82 us for its fourth spike.
+* runs about 85 us from DONE for its fourth spike.
 vpix   iin pixs 0
-ipix   pixs 0 pwl(0 2.5u  30u 2.5u  30.1u 5u  33u 5u  33.1u 0.1u)
+ipix   pixs 0 pwl(0 0.1u  100u 0.1u  100.1u 2.5u  103u 2.5u  103.1u 5u)
 
 * reset from the bench through 50 ohm
 vrst   rst_src 0 pwl(0 0 {trelease} 0 {trelease + 100p} {vdd})
@@ -45,7 +46,7 @@ crst   rst_a 0 1p
 set wr_singlescale
 set wr_vecnames
 save v(spike) v(rst_a) v(done_a) v(fail_a) i(vpix) v(cfg_w1) v(cfg_w0) v(cfg_l2) v(cfg_l1) v(cfg_l0)
-tran 1n 115u 0 2n
+tran 1n 106u 0 2n
 wrdata weight_conversion.txt v(spike) v(rst_a) v(done_a) v(fail_a) i(vpix)
 + v(cfg_w1) v(cfg_w0) v(cfg_l2) v(cfg_l1) v(cfg_l0)
 .endc

@@ -595,3 +595,74 @@ the fix that was kept. Figures name the bench and corner that gave them.
    gives 1.01 to 1.10 ns, the lower end of the 1 to 2 ns window, and reads
    within ±0.97 mV at every crossing. The one-shot itself gives 1.16 ns at
    that crossing.
+
+12. Modes in the whole neuron
+=============================
+
+12.1 Make target that hid a failed run
+   `make`, run on a fresh clone, netlisted the cells and then ran the
+   transfer bench without a layout. signoff reported the missing synapse
+   GDS, but its output went through grep, so the target ended with status
+   0. The neuron target now builds the layout, keeps the whole log in
+   build/neuron and fails with the run.
+
+12.2 Unknown modes in Icarus
+   The model's first guard read $isunknown({weight, leak}), which Icarus 13
+   evaluates as 1 even where every bit is known, so every period call was
+   fatal. Each input is now asked on its own.
+
+12.3 Mode lines refused on their edges
+   The first mode measurement read every row of the mode lines and failed
+   on the 100 ns edges of the bench sources (leak_rate and
+   weight_conversion at tt, schematic). Rows on an edge now belong to no
+   level, and a line between levels for longer than 0.2 us fails.
+
+12.4 Mode lines at 0 after a reset
+   The startup and drift benches make several runs, each with a reset.
+   The logic's mode outputs hold 01 and 000 through every run, so d_cosim
+   sends no event for them after the reset and their bridges start the
+   next run at 0. The second startup run then calibrated at weight 0.5,
+   found code 0 and never raised DONE (startup at tt, extracted core).
+   Both benches hold the mode lines at weight 1 and the leak off
+   themselves. The benches that judge the logic's mode outputs make one
+   run each.
+
+12.5 Operating point with the modes set
+   mode_calibration reached no operating point at ss_cold. The analog
+   solution and the logic's outputs took turns, each analog pass falling
+   back to a transient operating point, until ngspice gave up after 11
+   minutes. With the mode lines driven by bench sources in place of the
+   logic it converged at once, while an initial condition on the mode
+   lines, or a configuration written only after the operating point, did
+   not help. The bench now sets noopalter, so the analog operating point is
+   solved once and the logic settles at the start of the transient
+   (-0.11 % at ss_cold, no FAIL, extracted core).
+
+12.6 Dead time of the slowest ramp at ff_hot
+   With the faster one-shot, the firing deck failed at ff_hot. The one-shot
+   sets on COMP well below mid-rail, so a 30 nA ramp fired 0.2 mV under the
+   static trip of the threshold deck (measured at COMP = VDD/2) and never
+   crossed it before the reset. The model now takes V_os and every t_d from
+   the peak of VMEM before the 30 nA ramp's reset, the level at which the
+   neuron really fires.
+
+12.7 Slow level after a weight decrease
+   weight_conversion first stepped from weight 2 at 5 uA to weight 0.5 at
+   100 nA. At ff_hot the periods after the step still grew from 19.32 to
+   19.51 and 19.55 us, 0.225 % apart against the measurement's 0.2 %, so
+   the level had not settled from 10 uA to 50 nA on the membrane. The
+   weight 0.5 level now starts
+   at DONE, from the 2 uA calibration at weight 1, and the weight 2 levels
+   follow it.
+
+12.8 Sign-off over 30 minutes
+   The first whole run with the modes took 1830 s for the neuron's
+   configuration alone, on the eight cores of this machine. The larger
+   extracted synapse slows every whole-neuron bench, and the transfer
+   bench at its 0.25 ns step cost 18 minutes a corner. Its runs now start
+   VMEM 40 mV under the code's threshold, so the first spike, which the
+   measurement leaves out, comes at once, and its 100 nA run is 40 us
+   long where it was 52 us (10 minutes at ss_cold, figures unchanged
+   within 0.1 %). The leak's rate bench became a membrane bench, with a
+   1 uA source in place of the synapse, which takes half the time of the
+   whole neuron and gives the same effective leak within 0.1 nA at tt.

@@ -185,8 +185,9 @@ def calibration(folder):
     release = sr.first_rise(times, sr.column(table, "v(rst_a)", path))
     done = after_done(table, path)
     asked = mode_codes(table, path, CONFIG_LINES)
-    if asked[0] != asked[-1]:
-        raise sr.MeasurementError(f"{path}: the configuration changes during the run")
+    released = next(index for index, time in enumerate(times) if time >= release)
+    if any(code != asked[-1] for code in asked[released:]):
+        raise sr.MeasurementError(f"{path}: the configuration changes after reset is released")
     weight_code, leak_code = asked[-1]
     edges = sr.rising_edges(times, sr.column(table, "v(spike)", path))
     rate = sr.spike_rate(edges, after=done, skip=1, periods=4)
