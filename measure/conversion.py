@@ -43,13 +43,14 @@ def levels(times, current, min_length=MIN_LEVEL_S):
     return found
 
 
-def level_rate(edges, after, end, level):
+def level_rate(edges, after, end, level, window=None):
     """Rate over the last periods of the spikes between `after` and `end`.
 
     The first spikes after a step are never in the window, and the
     successive periods of the window must agree within SETTLED_PCT, or the
-    rate had not settled before the level ended."""
-    periods, skip = SLOW_WINDOW if level < SLOW_BELOW else FAST_WINDOW
+    rate had not settled before the level ended. window, (periods, lead),
+    replaces the one that the level's current picks."""
+    periods, skip = window or (SLOW_WINDOW if level < SLOW_BELOW else FAST_WINDOW)
     inside = [edge for edge in edges if after < edge <= end]
     needed = skip + periods + 1
     if len(inside) < needed:

@@ -23,7 +23,7 @@ import sys
 from pathlib import Path
 
 from measure import spike_rate as sr
-from measure.conversion import STEP_REL, MIN_LEVEL_S, SETTLED_PCT, FAST_WINDOW, levels
+from measure.conversion import STEP_REL, MIN_LEVEL_S, FAST_WINDOW, levels, level_rate
 from measure.startup import ended_with_fail
 
 # WEIGHT bits, then LEAK bits, MSB first
@@ -115,17 +115,6 @@ def mode_levels(table, path, start, lines):
     return found
 
 
-def level_rate(edges, begin, end, expected_hz):
-    """Rate over the last settled periods of a level, as the conversion
-    bench reads it, with a shorter lead for very slow levels."""
-    periods, skip = SLOW_WINDOW if expected_hz < SLOW_BELOW_HZ else FAST_WINDOW
-    inside = [edge for edge in edges if begin < edge <= end]
-    needed = skip + periods + 1
-    if len(inside) < needed:
-        raise sr.MeasurementError(f"{len(inside)} spikes from {begin:.4g} s to {end:.4g} s, {needed} needed")
-    return sr.spike_rate(inside[-periods - 1:], after=begin, skip=0, periods=periods, agree_pct=SETTLED_PCT)
-
-
 def level_errors(table, path, start, lines):
     """[(label, current, WEIGHT, LEAK, rate, error %)] of every level after start."""
     edges = sr.rising_edges(table["time"], sr.column(table, "v(spike)", path))
@@ -134,7 +123,8 @@ def level_errors(table, path, start, lines):
         expected = expected_rate(current, weight_code, leak_code)
         if not expected > 0:
             raise sr.MeasurementError(f"{path}: {current:g} A at weight {weight_code} and leak {leak_code} never fires")
-        rate = level_rate(edges, begin, end, expected)
+        window = SLOW_WINDOW if expected < SLOW_BELOW_HZ else FAST_WINDOW
+        rate = level_rate(edges, begin, end, current, window)
         label = f"{sr.current_label(current)}_w{weight_code}_l{leak_code}"
         found.append((label, current, weight_code, leak_code, rate, (rate / expected - 1) * 100))
     return found

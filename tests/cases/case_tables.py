@@ -7,6 +7,19 @@ HIGH  = 1.8
 EDGE  = 0.1e-9
 
 
+# Spike widths take turns, so falling edges do not repeat the periods.
+WIDTHS = (1.5e-9, 20e-9)
+
+
+def pulses(starts):
+    """Pulse corners of spikes that rise at `starts`."""
+    rows = []
+    for index, start in enumerate(starts):
+        width = WIDTHS[index % len(WIDTHS)]
+        rows += [(start, 0.0), (start + EDGE, HIGH), (start + EDGE + width, HIGH), (start + 2 * EDGE + width, 0.0)]
+    return rows
+
+
 def step(at):
     return [(at, 0.0), (at + EDGE, HIGH)]
 

@@ -11,21 +11,10 @@ The tables are committed with this script.
 
 from pathlib import Path
 
-from case_tables import EDGE, HIGH, write_conversion
+from case_tables import pulses, write_conversion
 
 HERE  = Path(__file__).parent
 DONE  = 15e-6
-
-# Spike widths take turns, so falling edges do not repeat the periods.
-WIDTHS = (1.5e-9, 20e-9)
-
-
-def pulses(starts):
-    rows = []
-    for index, start in enumerate(starts):
-        width = WIDTHS[index % len(WIDTHS)]
-        rows += [(start, 0.0), (start + EDGE, HIGH), (start + EDGE + width, HIGH), (start + 2 * EDGE + width, 0.0)]
-    return rows
 
 
 def settling(begin, end, period, offset, ratio):

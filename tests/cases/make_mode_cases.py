@@ -10,25 +10,14 @@ The tables are committed with this script.
 
 from pathlib import Path
 
-from case_tables import EDGE, HIGH, step, write
+from case_tables import EDGE, HIGH, pulses, step, write
 
 HERE = Path(__file__).parent / "modes"
 HERE.mkdir(exist_ok=True)
 DONE = 15e-6
 
-# Spike widths take turns, so falling edges do not repeat the periods.
-WIDTHS = (1.5e-9, 20e-9)
-
 CONFIG = ["v(cfg_w1)", "v(cfg_w0)", "v(cfg_l2)", "v(cfg_l1)", "v(cfg_l0)"]
 LINES  = ["v(weight1_d)", "v(weight0_d)", "v(leak2_d)", "v(leak1_d)", "v(leak0_d)"]
-
-
-def pulses(starts):
-    rows = []
-    for index, start in enumerate(starts):
-        width = WIDTHS[index % len(WIDTHS)]
-        rows += [(start, 0.0), (start + EDGE, HIGH), (start + EDGE + width, HIGH), (start + 2 * EDGE + width, 0.0)]
-    return rows
 
 
 def spikes(begin, end, rate, first_short=0.3):
