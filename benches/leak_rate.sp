@@ -8,6 +8,10 @@
 * is a ratio of rates, so the synapse's gain drops out of it.
 
 .option method=gear
+* KLU solves the extracted neuron about a quarter faster, with the same
+* spike times. The benches with the logic in d_cosim keep the default
+* solver, because with KLU their operating point at ss_cold did not settle.
+.option klu
 
 .param vref = 1.0
 

@@ -5,6 +5,11 @@
 * The first 20 us let the mirror and VMEM settle; the post script counts
 * spikes over the 200 us after them.
 
+* KLU solves the extracted neuron about a quarter faster, with the same
+* spike times. The benches with the logic in d_cosim keep the default
+* solver, because with KLU their operating point at ss_cold did not settle.
+.option klu
+
 .include ../spice/alkif_neuron.spice
 .include fixture.spice
 

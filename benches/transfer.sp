@@ -3,6 +3,11 @@
 * transfer.sp   Untrimmed rate and trim reach
 *------------------------------------------------------------------------------
 
+* KLU solves the extracted neuron about a quarter faster, with the same
+* spike times. The benches with the logic in d_cosim keep the default
+* solver, because with KLU their operating point at ss_cold did not settle.
+.option klu
+
 .include ../spice/alkif_neuron.spice
 .include fixture.spice
 .include modes_default.spice

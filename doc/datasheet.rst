@@ -26,24 +26,28 @@ At start-up the calibration logic (alkif_cal, synthesisable SystemVerilog)
 switches a 2 uA bench current into the synapse, times four periods with a
 100 MHz bench clock and sets the trim code by successive approximation, so
 that the rate at 2 uA is 2 MHz. The gain then holds from 1.62 to 1.98 V and
-from -40 to 85 C.
+from -40 to 85 C. Two static modes then scale the calibrated gain: a
+synaptic weight of 0.5 to 2 on the mirror's output and a leak of 0 to 70 nA
+on the membrane (section 6).
 
 The block diagram below shows the analog top level alkif_neuron and the
 calibration logic.
 
 ::
 
+                     WEIGHT[1:0]
+                         ▼
     IIN ──┐                                   VREF
           ├─[input_select]─IN─[synapse]─OUT─┬───────────┐      │
     ICAL ─┘        ▲                        │ VMEM      │ [trim_dac]◄─ CODE[5:0]
-                   │ CAL               [membrane]   [comparator]◄─VTH
+                   │ CAL    LEAK[2:0]─►[leak] [membrane] [comparator]◄─VTH
                    │                        ▲ RST       │ COMP
                    │                        └─────[oneshot]───► SPIKE
     CLK, RST_N ──[alkif_cal]◄───────────────────────────────────┘
-                   └──► CODE[5:0], CAL, DONE, FAIL
-    IBIAS ──[bias]──► VBP, VBN to comparator and one-shot
+    weight_cfg, leak_cfg ─┘└──► CODE[5:0], CAL, DONE, FAIL, WEIGHT, LEAK
+    IBIAS ──[bias]──► VBP, VBN to comparator, one-shot and leak
 
-Every spike period follows
+At weight 1 with the leak off, every spike period follows
 
 ::
 
@@ -52,7 +56,7 @@ Every spike period follows
 with g(I) the mirror gain, C_m the capacitance of the whole VMEM node,
 V_th(k) the DAC's threshold at code k, V_os the comparator's offset, V_0
 the voltage that reset leaves and t_d(I) the delay from the threshold
-crossing to the end of reset. The real-number model of section 9 is this
+crossing to the end of reset. The real-number model of section 10 is this
 equation with each term taken from a block bench.
 
 2. Pins
@@ -91,10 +95,10 @@ The analog top level alkif_neuron has the pins below.
      - trim code, CODE5 the MSB
    * - WEIGHT1, WEIGHT0
      - input
-     - synaptic weight w = (WEIGHT + 1) / 2, so 0.5, 1, 1.5 or 2 (section 5)
+     - synaptic weight w = (WEIGHT + 1) / 2, so 0.5, 1, 1.5 or 2 (section 6)
    * - LEAK2 to LEAK0
      - input
-     - membrane leak of LEAK * 10 nA, 0 to 70 nA, LEAK2 the MSB (section 5)
+     - membrane leak of LEAK * 10 nA, 0 to 70 nA, LEAK2 the MSB (section 6)
    * - SPIKE
      - output
      - one pulse of about 1.3 ns a period, full swing
@@ -201,15 +205,15 @@ capacitors low).
 4. Electrical characteristics
 =============================
 
-Every figure below comes from one CI run of a clean clone (commit 75acdda, 2026-12-25),
-`signoff run` on the configuration signoff/alkif.toml, unless its row names
-another run. Netlist gives what the bench simulates: extracted where it
+Every figure below comes from one CI run of a clean clone («RUN»,
+2026-12-26), `signoff run` on the configuration signoff/alkif.toml, with the
+weight at 1 and the leak off, unless its row names another run. Netlist gives what the bench simulates: extracted where it
 holds only drawn cells (synapse, membrane, comparator) extracted with
 capacitance, extracted core where it holds them with schematic cells and
 the top level's estimated wire loads, schematic where it holds no drawn
 cell, and model for the real-number model. Trim says whether the figure is
 taken before trim (code 32 or no code), or after the calibration logic
-trimmed the neuron at the same corner. The plots of sections 6 and 9 are
+trimmed the neuron at the same corner. The plots of sections 7 and 10 are
 written by scripts/datasheet_plots.py from the tables of the same runs.
 
 The first table gives the conversion, the main function of the cell.
@@ -228,63 +232,63 @@ The first table gives the conversion, the main function of the cell.
      - Trim
    * - Rate error at 100 nA
      - ±4 %
-     - +1.73 %
-     - +1.38 %
-     - +1.72 %
+     - +1.18 %
+     - +1.13 %
+     - +1.85 %
      - conversion
      - extracted core
      - after
    * - Rate error at 1 uA, worst of two levels
      - ±4 %
-     - +1.12 %
-     - +0.86 %
-     - +0.53 %
+     - +0.64 %
+     - +0.73 %
+     - +0.60 %
      - conversion
      - extracted core
      - after
    * - Rate error at 5 uA
      - ±4 %
-     - -0.85 %
-     - -1.58 %
-     - -1.36 %
+     - -0.90 %
+     - -1.28 %
+     - -1.07 %
      - conversion
      - extracted core
      - after
    * - Rate error at 10 uA (stretch)
      - ±5 %
-     - -3.00 %
-     - -4.02 %
-     - -3.35 %
+     - -2.82 %
+     - -3.39 %
+     - -2.93 %
      - conversion
      - extracted core
      - after
-   * - Rate error at 1 uA after start-up, worst of three pixels
+   * - Rate error at 1 uA after calibration, worst
      - ±3 %
-     - +1.12 %
-     - +0.86 %
-     - +1.35 %
+     - +0.69 %
+     - +0.73 %
+     - +0.70 %
      - startup
      - extracted core
      - after
    * - Rate error at 5 uA, references after VDD
      - ±4 %
-     - -1.99 %
-     - -1.79 %
-     - -1.66 %
+     - -1.27 %
+     - -1.49 %
+     - -1.51 %
      - powerup
      - extracted core
      - after
-   * - Rate error with the code of the other supply and temperature limit
+   * - Rate error with the code found at the other supply and temperature limit, worst
      - ±4 %
-     - +1.78 %
-     - -1.57 %
-     - +2.55 %
+     - +1.46 %
+     - -1.25 %
+     - +1.85 %
      - drift
      - extracted core
      - after
    * - Rate error at 1 uA, code 32
-     - ±10 % at tt
-     - -9.79 %
+     - ±10 %
+     - -7.11 %
      -
      -
      - transfer
@@ -292,26 +296,26 @@ The first table gives the conversion, the main function of the cell.
      - before
    * - Slowest code below 2 MHz at 2 uA
      - 5 %
-     - 27.39 %
-     - 35.01 %
-     - 18.41 %
+     - 25.2 %
+     - 33.2 %
+     - 15.7 %
      - transfer
      - extracted core
      - before
    * - Fastest code above 2 MHz at 2 uA
      - 5 %
-     - 19.18 %
-     - 6.26 %
-     - 40.73 %
+     - 22.8 %
+     - 9.3 %
+     - 45.3 %
      - transfer
      - extracted core
      - before
 
 The drift bench calibrates at -40 C and 1.62 V and runs with that code at
 85 C and 1.98 V, then the reverse, at the process and passives of each
-corner. The untrimmed rate at tt reads about 5 % lower extracted than on
-the schematic, because the extraction counts the metal4 over the MIM's top
-plate as load on VMEM (section 11). Calibration removes it.
+corner. The untrimmed rate at tt reads lower extracted than on the
+schematic, partly because the extraction counts the metal4 straps over the
+MIM's top plates as load on VMEM (section 12). Calibration removes it.
 
 The next table gives the synapse, the comparator, the one-shot and the
 membrane on their own benches.
@@ -328,25 +332,25 @@ membrane on their own benches.
      - Bench
      - Netlist
      - Trim
-   * - Worst mirror error, 100 nA to 10 uA, output 0 to 0.7 V
+   * - Worst mirror error, 100 nA to 10 uA, 0 to 0.7 V
      - 3 %
-     - 0.444 %
-     - 0.532 %
-     - 0.732 %
+     - 0.70 %
+     - 0.70 %
+     - 0.89 %
      - synapse
      - extracted
      - before
    * - Worst mirror error, 30 nA to 100 nA (stretch)
      - 3 %
-     - 0.152 %
-     - 0.176 %
-     - 1.75 %
+     - 0.31 %
+     - 0.30 %
+     - 2.01 %
      - synapse
      - extracted
      - before
-   * - Least mirror V_SD at sf and fs, both supply and temperature limits
+   * - Least mirror V_SD at sf and fs, both limits
      - 100 mV
-     - 108.3 mV
+     - 122.9 mV
      -
      -
      - synapse_skew
@@ -354,47 +358,47 @@ membrane on their own benches.
      - before
    * - Worst mirror error at sf and fs, both limits
      - 3 %
-     - 1.92 %
+     - 2.06 %
      -
      -
      - synapse_skew
      - extracted
      - before
-   * - Sigma of the mirror error at 100 nA, 30 seeds
+   * - Sigma of mirror error at 100 nA, 30 seeds
      - 2.5 %
-     - 1.33 %
+     - 1.48 %
      -
      -
      - matching
      - extracted
      - before
-   * - Sigma of the mirror gain at 100 nA against 2 uA, 30 seeds
+   * - Sigma of mirror gain at 100 nA against 2 uA, 30 seeds
      - 0.4666 %
-     - 0.762 % (open)
+     - 0.846 % (open)
      -
      -
      - mirror_flatness
      - extracted
      - before
-   * - Sigma of the mirror gain at 5 uA against 2 uA, 30 seeds
+   * - Sigma of mirror gain at 5 uA against 2 uA, 30 seeds
      - 0.4666 %
-     - 0.224 %
+     - 0.251 %
      -
      -
      - mirror_flatness
      - extracted
      - before
-   * - Mirror settling after the supply ramp, 100 nA
+   * - Mirror settling after supply ramp, 100 nA
      - 10 us
-     - 4.10 us
-     - 7.30 us
-     - 5.72 us
+     - 5.60 us
+     - 7.49 us
+     - 7.41 us
      - synapse_startup
      - extracted
      - before
-   * - Sigma of the comparator offset at 0.5 V, 30 seeds
+   * - Sigma of comparator offset, 30 seeds
      - 9 mV
-     - 7.20 mV
+     - 7.62 mV
      -
      -
      - comparator_offset
@@ -402,41 +406,41 @@ membrane on their own benches.
      -
    * - Worst comparator lag past the trip
      - 4 ns
-     - 4.75 ns (open)
-     - 5.57 ns (open)
-     - 3.95 ns
+     - 4.43 ns (open)
+     - 5.08 ns (open)
+     - 3.72 ns
      - comparator
      - extracted core
      -
-   * - Comparator supply current
+   * - Comparator supply
      - 40 uA
-     - 32.41 uA
-     - 29.46 uA
-     - 38.67 uA
+     - 32.4 uA
+     - 29.5 uA
+     - 38.7 uA
      - comparator
      - extracted core
      -
-   * - Reset pulse width
+   * - Reset width
      - 1 to 2 ns
-     - 1.30 ns
-     - 1.68 ns
-     - 1.22 ns
+     - 1.09 ns
+     - 1.20 ns
+     - 1.45 ns
      - oneshot
      - extracted core
      -
    * - VMEM left by reset with 10 uA flowing
      - ±2 mV
-     - -0.66 mV
-     - -0.46 mV
-     - -0.89 mV
+     - -0.70 mV
+     - -0.49 mV
+     - -0.94 mV
      - membrane
      - extracted
      -
    * - Input switch drop at 10 uA
      - 50 mV
-     - 6.58 mV
-     - 3.40 mV
-     - 13.61 mV
+     - 6.5 mV
+     - 3.4 mV
+     - 13.6 mV
      - input_select
      - schematic
      -
@@ -501,17 +505,17 @@ calibration current is switched in.
      - Trim
    * - Calibration time, worst of three pixels
      - 20 us
-     - 14.86 us
-     - 15.46 us
-     - 14.72 us
+     - 14.07 us
+     - 15.09 us
+     - 14.32 us
      - startup
      - extracted core
      - after
    * - Code found
      -
-     - 18
-     - 5
-     - 33
+     - 22
+     - 9
+     - 38
      - model
      - model
      - after
@@ -520,13 +524,161 @@ A search that ends at code 0 runs four more periods. In the logic bench
 (model at its tt parameters) the longest calibration without FAIL, at an
 untrimmed error of -25 %, takes 18.07 us.
 
-6. Step response
+6. Synaptic weight and leak
+===========================
+
+Two static modes scale the calibrated gain. The synapse's output side is
+four equal slices of half the input current each, at the input side's
+current density. Slice 0 is always on, and slices 1 to 3 are enabled as a
+thermometer of WEIGHT by a decoder inside the synapse, so the weight is
+w = (WEIGHT + 1) / 2. A disabled slice is cut by a 20/0.5 pfet_01v8 header
+between VDD and its mirror sources, and the input branch and slice 0 have
+matched headers that are always on. The leak cell sinks binary units of 10,
+20 and 40 nA from VMEM, mirrored from IBIAS through VBP and switched at
+their gates by the LEAK bits. With both modes the period is
+
+    T = C_m (V_th + V_os - V_0) / (g(I) w I - I_L) + t_d
+
+so an input below I_L / w never fires and VMEM rests near VSS. A leak
+unit needs about 90 mV of VMEM to hold its current, so the leak is
+specified by its effect on the rate, and the model takes the leak's current
+against VMEM from the leak bench.
+
+The calibration logic holds WEIGHT at 01 and LEAK at 000 until done rises,
+with or without fail, and then passes weight_cfg and leak_cfg through, so
+calibration always runs at weight 1 with the leak off. The select is
+combinational on the registered done flag, so a change of configuration
+reaches the analog with the clock stopped. Rates are read from the second
+spike after a change of mode, because the mirror output settles to 1 % in
+about 1.2 us after a change from weight 1 to 2 at 1 uA (synapse_weight
+bench, tt, extracted).
+
+The table below gives the rows of the modes, from the CI run of section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 10 10 10 10 14 10 8
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss_cold
+     - ff_hot
+     - Bench
+     - Netlist
+     - Trim
+   * - Weight ratio f(w) / (w f(1)), worst of w = 0.5, 1.5, 2
+     - ±0.5 %
+     - +0.005 %
+     - +0.003 %
+     - +0.007 %
+     - synapse_weight
+     - extracted
+     - before
+   * - Leakage of the disabled slices 2 and 3
+     - 0.1 nA
+     - 0.014 nA
+     - 0.012 nA
+     - 0.022 nA
+     - synapse_weight
+     - extracted
+     - before
+   * - Ratio error at w = 0.5, mean ± 3 sigma of 30 seeds
+     - ±3 %
+     - -1.71 to +2.02 %
+     -
+     -
+     - weight_matching
+     - extracted
+     - before
+   * - Ratio error at w = 2, mean ± 3 sigma of 30 seeds
+     - ±3 %
+     - -1.49 to +1.44 %
+     -
+     -
+     - weight_matching
+     - extracted
+     - before
+   * - Rate error at w I, worst of w = 0.5 at 100 nA and w = 2 at 2.5 uA
+     - ±4 %
+     - +1.44 %
+     - +1.31 %
+     - +2.07 %
+     - weight_conversion
+     - extracted core
+     - after
+   * - Rate error at w = 2, 5 uA (10 uA on the membrane)
+     - ±4 %
+     - -2.74 %
+     - -3.21 %
+     - -3.03 %
+     - weight_conversion
+     - extracted core
+     - after
+   * - Rate error against (w I - I_L) at 1 uA, WEIGHT 11, LEAK 111 set before release
+     - ±4 %
+     - -0.08 %
+     - -0.11 %
+     - -0.08 %
+     - mode_calibration
+     - extracted core
+     - after
+   * - Effective leak against LEAK * 10 nA, worst of LEAK 001 and 111
+     - ±15 %
+     - +7.0 %
+     - +5.6 %
+     - +9.2 %
+     - leak_rate
+     - extracted core
+     - before
+   * - Leak with LEAK = 000
+     - 0.1 nA
+     - 0.005 nA
+     - 0.005 nA
+     - 0.014 nA
+     - leak
+     - schematic
+     -
+   * - Leak cell load on VMEM
+     - 10 fF
+     - 5.7 fF
+     - 5.7 fF
+     - 5.7 fF
+     - leak
+     - schematic
+     -
+   * - Spikes in 200 us at 50 nA, LEAK 111
+     - 0
+     - 0
+     - 0
+     - 0
+     - leak_threshold
+     - extracted core
+     - before
+   * - Model rate against the transistors at 1 uA, code 32, WEIGHT 11, LEAK 111
+     - ±2 %
+     - +0.24 %
+     - +0.16 %
+     - +0.31 %
+     - model
+     - model against extracted core
+     - before
+
+The weight ratio is f(w) / (w f(1)) - 1 at 1 uA with OUT at 0.35 V, the
+worst of w = 0.5, 1.5 and 2. The effective leak is (f_off - f_on) / f_off
+* I_in at 1 uA and code 32, against LEAK * 10 nA, the worst of LEAK 001
+and 111, on the membrane bench (a 1 uA source in place of the synapse, the
+rest of the neuron as drawn or schematic). The mismatch rows run 30 fixed
+seeds at tt and give 3 sigma of the ratio error about its mean.
+
+7. Step response
 ================
 
 The table below gives the first periods after a pixel step from 100 nA to
 5 uA at 60 us and back to 100 nA at 66 us, with 100 ns edges, after the
 calibration logic trimmed the neuron (`make step` at tt, extracted core,
-after trim, commit 75acdda). Period 1 ends at the first spike after the
+after trim, commit 75acdda, before the weight slices and the faster
+one-shot; not run since). Period 1 ends at the first spike after the
 step and starts at the last spike before it, so it holds charge of both
 levels. Each error is the period's rate against 1 MHz/uA at the new level.
 
@@ -561,7 +713,7 @@ of input.
 .. image:: step_response.png
    :alt: Period after a pixel step, relative to the nominal period
 
-7. Power
+8. Power
 ========
 
 The table below gives the power with 5 uA in, the clock stopped and the
@@ -580,7 +732,7 @@ trim at code 32, not counting the input current.
      - Conditions
    * - Power from VDD, VREF and IBIAS
      - 150 uW
-     - 81.29 uW
+     - 81.4 uW
      - power
      - extracted core
      - code 32
@@ -596,7 +748,7 @@ trim at code 32, not counting the input current.
 The comparator's supply of section 4 is most of the total. The
 calibration logic is clocked only during start-up and is not counted.
 
-8. Layout
+9. Layout
 =========
 
 The core's three leaf cells are drawn by one Magic script,
@@ -613,41 +765,56 @@ below gives their placement and area.
      - Area
      - DRC, LVS
    * - synapse
-     - mirror units common-centroid in two rows of four with dummies,
-       cascodes A B B A with dummies, bias nfet in its own ptap ring
-     - 3122 um²
+     - mirror in two rows of eight 6/12 units with dummies at the row ends,
+       the input side and every weight slice centred on the array;
+       cascodes in one row of twelve 12.5/1 half units with a dummy at
+       each end, every group centred; six 20/0.5 headers in one row with a
+       dummy at each end; slice decoder beside the headers; bias nfet in
+       its own ptap ring
+     - 6528 um²
      - pass
    * - membrane
-     - 2 x 2 MIM square, reset nfet at the VMEM corner
+     - 2 x 2 MIM square, each top plate contacted by one 2 um metal4 strap
+       over a column of MIM contacts, reset nfet at the VMEM corner
      - 1635 um²
      - pass
    * - comparator
-     - input pair A B B A with dummies, loads side by side, tail and
-       second-stage load in one row of P units
-     - 1083 um²
+     - tail row above the input pair (A B B A with dummies), loads, M5 and
+       M8 below it, M7 and M6 in a row beside M8
+     - 850 um²
      - pass
 
-The other blocks (input_select, trim_dac, oneshot, bias) and the routing
-between blocks are not drawn. The calibration logic is placed and routed
-by the stock OpenROAD flow (section 10).
+The other blocks (input_select, trim_dac, oneshot, bias, leak) and the
+routing between blocks are not drawn. The calibration logic is placed and routed
+by the stock OpenROAD flow (section 11).
 
 .. image:: core_layout.png
    :alt: Drawn core cells: synapse, membrane, comparator
 
-9. Behavioural model
-====================
+10. Behavioural model
+=====================
 
 The model (model/alkif_neuron_model.sv) is a real-number SystemVerilog
-neuron that ramps VMEM at g(I) * I / C_m from V_0 and ends its reset pulse
-t_d(I) after VMEM reaches V_th(k) + V_os. It is event-driven, so a change
-of input or code mid-ramp changes the slope or threshold from that instant.
-Its command bench (benches/model.py) takes every parameter from block
-benches at the corner being judged, on the same netlist as the neuron. C_m
-is the capacitance of the whole VMEM node: the neuron at 2 uA and code 63
-ramps from 0.1 to 0.4 V, with the synapse, the drawn membrane, the
-comparator and the top level's wire, and the time is divided through by
-the synapse gain at 2 uA. The table below gives the parameters and the
-agreement with a transistor run of the whole neuron at 1 uA and code 32.
+neuron that charges VMEM from V_0 with the synapse current g(I) w I less
+the leak I_L(VMEM), and ends its reset pulse t_d after VMEM reaches
+V_th(k) + V_os. Between two rows of the leak table I_L is linear in VMEM,
+so each piece of the ramp is integrated in closed form, and a ramp whose
+net current reaches zero stalls and never fires. t_d is read at the
+current that reaches the membrane at threshold, w I - I_L(V_th). The model
+is event-driven, so a change of input, code, weight or leak mid-ramp
+changes the ramp from that instant. Its command bench (benches/model.py)
+takes every parameter from block benches at the corner being judged, on
+the same netlist as the neuron. C_m is the capacitance of the whole VMEM
+node: the neuron at 2 uA and code 63 ramps from 0.1 to 0.4 V, with the
+synapse, the drawn membrane, the comparator, the leak cell and the top
+level's wire, and the time is divided through by the synapse gain at 2 uA.
+V_os and every t_d are taken from the level at which a 30 nA ramp fires,
+because the one-shot sets on COMP below mid-rail, a fraction of a mV under
+the static trip. The weight ratios come from the synapse_weight bench and
+the leak's current against VMEM from the leak bench. The table below gives
+the parameters and the agreement with transistor runs of the whole neuron
+at 1 uA and code 32, at weight 1 with the leak off and at WEIGHT 11 with
+LEAK 111.
 
 .. list-table::
    :header-rows: 1
@@ -659,58 +826,86 @@ agreement with a transistor run of the whole neuron at 1 uA and code 32.
      - ff_hot
      - Bench
    * - C_m, whole VMEM node
-     - 2.181 pF
-     - 2.433 pF
-     - 1.948 pF
+     - 2.118 pF
+     - 2.371 pF
+     - 1.885 pF
      - vmem_cap
    * - g at 100 nA, 1 uA, 5 uA
-     - 1.0009, 1.0013, 1.0034
-     - 1.0014, 1.0034, 1.0027
-     - 1.0072, 1.0010, 1.0030
+     - 1.0016, 1.0020, 1.0056
+     - 1.0021, 1.0043, 1.0042
+     - 1.0088, 1.0017, 1.0051
      - synapse, output at mid-ramp
+   * - Output at w = 0.5 and 2 over w times weight 1, at 1 uA
+     - 1.00005, 0.99998
+     - 1.00003, 0.99998
+     - 1.00007, 0.99997
+     - synapse_weight
+   * - Leak at LEAK 111, VMEM 0.3 V
+     - 74.0 nA
+     - 74.1 nA
+     - 76.4 nA
+     - leak
    * - V_th at code 0, 32, 63 (V)
      - 0.3749, 0.4998, 0.6209
      - 0.3749, 0.4998, 0.6209
      - 0.3748, 0.4998, 0.6208
      - threshold
    * - V_os
-     - -1.85 mV
-     - +1.43 mV
-     - -9.11 mV
-     - threshold
+     - -1.83 mV
+     - +1.52 mV
+     - -9.32 mV
+     - firing, 30 nA
    * - V_0
-     - -9.48 mV
-     - -7.04 mV
-     - -11.63 mV
+     - -9.96 mV
+     - -7.22 mV
+     - -12.21 mV
      - firing
    * - t_d at 100 nA, 1 uA, 5 uA (ns)
-     - 7.07, 7.00, 5.76
-     - 9.88, 8.37, 6.65
-     - 5.07, 5.67, 5.31
+     - 5.34, 6.32, 5.16
+     - 6.62, 7.16, 5.74
+     - 4.96, 5.69, 5.25
      - firing
    * - Model rate at 1 uA, code 32
-     - 0.8989 MHz
-     - 0.8058 MHz
-     - 1.0170 MHz
+     - 0.9257 MHz
+     - 0.8278 MHz
+     - 1.0510 MHz
      - model
    * - Transistor rate at 1 uA, code 32
-     - 0.9021 MHz
-     - 0.8082 MHz
-     - 1.0217 MHz
+     - 0.9288 MHz
+     - 0.8301 MHz
+     - 1.0549 MHz
      - neuron_1u, extracted core
    * - Model against transistors (limit ±2 %)
-     - -0.35 %
-     - -0.30 %
-     - -0.46 %
+     - -0.33 %
+     - -0.27 %
+     - -0.36 %
+     - model
+   * - Model rate at 1 uA, code 32, WEIGHT 11, LEAK 111
+     - 1.7795 MHz
+     - 1.5905 MHz
+     - 2.0172 MHz
+     - model
+   * - Transistor rate at 1 uA, code 32, WEIGHT 11, LEAK 111
+     - 1.7753 MHz
+     - 1.5881 MHz
+     - 2.0109 MHz
+     - neuron_1u, extracted core
+   * - Model against transistors with the modes (limit ±2 %)
+     - +0.24 %
+     - +0.16 %
+     - +0.31 %
      - model
 
 V_0 is taken from the ramp that follows a reset, extrapolated back to the
 end of the pulse, so it holds the switch's charge injection as well as the
 voltage that the switch leaves. The model then runs the calibration logic
 (rtl/alkif_cal.sv) at 2 uA with a 10 ns clock and writes the whole transfer
-curve from 30 nA to 10 uA at code 32 and at the code found. The plot below
-gives the trimmed curve of the model at each corner, with the transistor
-points of the conversion bench (extracted core, after trim).
+curve from 30 nA to 10 uA at code 32 and at the code found, and at the
+code found with each weight and with LEAK 111. The plot below gives the
+trimmed curve of the model at each corner, the curves of the modes at tt,
+and the transistor points of the conversion bench (extracted core, after
+trim). With LEAK 111 the model fires only above about 74 nA, the leak's
+current at the threshold.
 
 .. image:: transfer_curve.png
    :alt: Transfer curve after trim, model lines and transistor points
@@ -722,7 +917,7 @@ trim).
 .. image:: mirror_error.png
    :alt: Mirror error against input current
 
-10. Calibration logic verification and implementation
+11. Calibration logic verification and implementation
 =====================================================
 
 The calibration logic has a self-checking testbench around the model
@@ -733,11 +928,17 @@ to +24 % in 1 % steps and at -24.5 %, end-of-range FAIL at ±30 % and ±40 %,
 exact four-period counts of 198 to 203 cycles at codes 0, 1, 21, 42 and 63
 from bench pulses of 0.2 and 0.5 ns at several phases of the clock, the
 watchdog with no spike, with spikes lost mid-search and at intervals of
-1000 and 1030 cycles, and reset during a trial, during the code-0 trial
-and after done. Every case also checks the spike count, the code's change
-20 to 40 ns after a spike, cal and done, and the outputs held afterwards.
-An Icarus reset test (benches/alkif_cal_reset_tb.sv) drives rst_n from
-unknown to 0 with clk and spike unknown and counts unknown outputs.
+1000 and 1030 cycles, reset during a trial, during the code-0 trial and
+after done, and a change of configuration with the clock stopped after
+done, with and without fail. Every case runs with its own weight_cfg and
+leak_cfg set before release, and the model takes the modes from the
+logic's outputs, so a mode passed through during the search would move the
+trim. Every case also checks the spike count, the code's change 20 to
+40 ns after a spike, cal and done, the outputs held afterwards, the modes
+at their defaults at every clock of the search and equal to the inputs
+after done. An Icarus reset test (benches/alkif_cal_reset_tb.sv) drives
+rst_n from unknown to 0 with clk, spike and the mode inputs unknown and
+counts unknown outputs.
 
 The stock OpenROAD flow (flow/run.sh, sky130hd) places and routes
 alkif_cal and times the routed design at the slow (ss, 100 C, 1.60 V) and
@@ -758,7 +959,7 @@ table below gives the results of the same CI run.
      - logic
    * - Checks made
      - at least 20
-     - 806
+     - 1002
      - logic
    * - Outputs unknown after reset
      - 0
@@ -781,7 +982,7 @@ table below gives the results of the same CI run.
      - 0
      - flow
 
-11. Open rows
+12. Open rows
 =============
 
 The rows below are not met. They are printed by every CI run from
@@ -795,28 +996,35 @@ signoff/pending, with the best figure reached.
      - Best figure
      - Reason
    * - comparator_lag
-     - 5.57 ns at ss_cold against 4 ns
+     - 5.08 ns at ss_cold against 4 ns
      - The larger input pair and long loads that bring the offset sigma to
-       7.20 mV load the first stage's output. Three attempts are recorded
-       in the design failures.
+       7.62 mV load the first stage's output. The folded layout won back
+       0.3 to 0.5 ns, and what is left is coupling inside the devices at
+       the first stage's output and the second stage's input, so the row
+       needs another circuit there. Every attempt is recorded in the design
+       failures.
    * - synapse_flatness_100n
-     - 0.762 % against 0.4666 %
+     - 0.846 % against 0.4666 %
      - The mirror area that this needs breaks the 10 us start-up at
        100 nA. Three sizings are recorded.
    * - membrane_load
-     - 111.1 to 112.8 fF extracted, 11.1 fF on the schematic, against
+     - 38.8 to 40.5 fF extracted, 11.1 fF on the schematic, against
        20 fF
-     - The extraction counts the metal4 over the MIM's top plate as load on
-       VMEM (111 to 113 fF), a fault of the tool's rules. The model's C_m
-       and the transistor benches carry it alike.
+     - The extraction counts the metal4 straps over the MIM's top plates
+       as load on VMEM, a fault of the tool's rules. The model's C_m and
+       the transistor benches carry it alike.
 
-Two block budgets are missed at the sign-off corners and listed in
-signoff/pending: the mirror gain at 100 nA lies 0.61 % above its 2 uA
-value at ff_hot against 0.5 % (synapse bench), and the lost charge
-I_in * t_d changes by 14.0 to 16.2 fC from 2 uA to 5 uA against 12 fC
-(oneshot bench). The flatness of the charge per spike, which both feed,
-stays within its ±2 % system budget at those corners (transfer bench).
-The crossing runs (`make crossings`, outside CI) miss three more, also
-listed: the reset width at fs, 85 C, 1.98 V (0.978 ns against 1 ns), the
-charge per spike at 100 nA at fs, 85 C (-2.45 % against ±2 %) and the
-comparator supply at fs, 85 C (49 uA against 40 uA).
+Four block budgets are missed at the sign-off corners and listed in
+signoff/pending. The mirror gain at 100 nA lies 0.68 % above its 2 uA
+value at ff_hot against 0.5 % (synapse bench). The lost charge
+I_in * t_d changes by 31.9 to 34.5 fC from 2 uA to 10 uA against 20 fC
+at ss_cold, and by 12.8 to 13.8 fC from 2 uA to 5 uA against 12 fC
+(oneshot bench), held mostly by the comparator's lag. A change from
+weight 1 to 2 at 1 uA settles the mirror output to 1 % in 0.94 to
+1.45 us against a period at 1 uA (synapse_weight bench). The flatness of
+the charge per spike, which the first two feed, stays within its ±2 %
+system budget at those corners (transfer bench), and weight_conversion_10u
+is met. The crossing runs (`make crossings`, outside CI) miss two more,
+also listed: the charge per spike at 100 nA at fs, 85 C (-2.45 % against
+±2 %) and the comparator supply at fs, 85 C (49 uA against 40 uA). The
+reset width now holds 1 to 2 ns at every crossing.

@@ -9,9 +9,10 @@ ALKIF design review
 ===========
 
 The plan was read against the specification by reviewers who had no part in
-it, in two rounds. The first round (R1 to R7) was fixed in the plan before
+it, in four rounds. The first round (R1 to R7) was fixed in the plan before
 any circuit was drawn. The second round (C1 to C5) came after the first
-transistor cut. Each finding below keeps its failing case, its severity,
+transistor cut, the third (L1 to L5) before the layout, the model and the
+logic, and the fourth (M1 to M5) before the weight and the leak. Each finding below keeps its failing case, its severity,
 the fix and the test or run that covers it. Figures name their bench and
 corner.
 
@@ -246,3 +247,70 @@ that now covers it.
        periods, which must agree within 0.2 %.
      - conversion bench at every corner on the extracted core; the
        conversion measurement tests
+
+The fourth round (M1 to M5) read the plan for the synaptic weight and the
+leak (architecture, section 9) and for drawing the rest of the neuron,
+against the landed netlists and results. Its figures were estimates by
+hand and one ngspice operating point; the runs that now cover each finding
+are named beside it, with the figures of the CI run of «RUN» at tt,
+ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - M1
+     - A slice disabled by pulling its lvt cascode gate to VDD stays on,
+       because its mirror units lift the cascode source to within a few mV
+       of VDD. At ff_hot slices 2 and 3 would put the mirror about 21 %
+       high at 100 nA and weight 1.
+     - high
+     - Each switchable slice is cut by a 20/0.5 pfet_01v8 header between
+       VDD and its mirror sources, and the input branch and slice 0 have
+       matched headers that are always on. The headers' drop at 10 uA is
+       2.1 to 3.0 mV.
+     - closed: weight_leakage 0.012 to 0.022 nA against 0.1 nA (synapse_weight bench, extracted);
+       synapse_accuracy at weight 1 0.89 % at ff_hot (synapse bench, both
+       configurations)
+   * - M2
+     - Four slice drains on VMEM and the leak cell add about 40 fF, where
+       the node had 4.6 fF to spare against transfer_typical.
+     - high
+     - One 2 um metal4 strap over a column of MIM contacts in each unit
+       replaces the full metal4 plate, which frees 72 fF. The leak cell
+       adds 5.7 fF.
+     - closed: C_m 2.118 pF at tt with the modes in place (model bench);
+       transfer_typical -7.11 % at tt, trim_reach_high 9.3 % at
+       ss_cold (transfer bench, extracted core)
+   * - M3
+     - The dead-time budget did not add up at weight 2 and 5 uA: the
+       residual, the synapse gain, the weight ratio and 30 fC of lost charge
+       made -5.0 % against ±4 %.
+     - medium
+     - Weight ratio within ±0.5 %, lost charge from 2 to 10 uA at most
+       20 fC at ss_cold, the comparator folded and the one-shot made
+       faster.
+     - weight_ratio +0.003 to +0.007 % (synapse_weight bench, extracted); weight_conversion_10u -2.74, -3.21 and -3.03 % at tt, ss_cold and ff_hot (weight_conversion bench, extracted core); the lost
+       charge reads 34.1 fC at ss_cold against 20 fC and stays listed, held mostly
+       by the comparator's lag (oneshot bench)
+   * - M4
+     - Two thermometer enables swapped change no count, so such a planted
+       fault could not be caught.
+     - medium
+     - WEIGHT1 and WEIGHT0 are swapped at the slice decoder, in the
+       schematic and the layout alike, so code 01 enables three slices.
+     - closed: the fault's run of weight_ratio reads -55.6 % at every corner (limit ±0.5 %), so the fault is caught
+   * - M5
+     - Mode outputs registered on the clock never change once DONE stops
+       it, so a later configuration never reaches the analog.
+     - medium
+     - weight and leak are a select on the registered done flag, 01 and
+       000 until done rises.
+     - closed: logic bench, a configuration change with the clock stopped
+       and reset in a search with the modes set (logic_failures 0 of 1002
+       checks); mode_calibration -0.08 to -0.11 % with no FAIL; weight_conversion +1.31 to +2.07 %

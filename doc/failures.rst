@@ -666,3 +666,15 @@ the fix that was kept. Figures name the bench and corner that gave them.
    within 0.1 %). The leak's rate bench became a membrane bench, with a
    1 uA source in place of the synapse, which takes half the time of the
    whole neuron and gives the same effective leak within 0.1 nA at tt.
+
+12.9 KLU and the logic's operating point
+   KLU solved the extracted neuron about a quarter faster than the default
+   solver with the same spike times (neuron_1u at tt), and the transfer
+   bench gave the same figures within 0.01 %. Set for every bench, it left
+   the operating points of conversion, weight_conversion and drift at
+   ss_cold alternating between the analog solution and the logic's outputs
+   until ngspice gave up. KLU is now set only in the decks without the
+   logic (transfer, leak_rate, leak_threshold), and signoff starts the
+   longest whole-neuron benches first, because it starts benches in the
+   order of their rows.
+
