@@ -205,7 +205,7 @@ capacitors low).
 4. Electrical characteristics
 =============================
 
-Every figure below comes from one CI run of a clean clone («RUN»,
+Every figure below comes from one CI run of a clean clone (commit 713ddad,
 2026-12-26), `signoff run` on the configuration signoff/alkif.toml, with the
 weight at 1 and the leak off, unless its row names another run. Netlist gives what the bench simulates: extracted where it
 holds only drawn cells (synapse, membrane, comparator) extracted with
@@ -625,9 +625,9 @@ The table below gives the rows of the modes, from the CI run of section 4.
      - after
    * - Effective leak against LEAK * 10 nA, worst of LEAK 001 and 111
      - ±15 %
-     - +7.0 %
-     - +5.6 %
-     - +9.2 %
+     - +7.2 %
+     - +5.5 %
+     - +10.4 %
      - leak_rate
      - extracted core
      - before

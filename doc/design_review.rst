@@ -252,7 +252,7 @@ The fourth round (M1 to M5) read the plan for the synaptic weight and the
 leak (architecture, section 9) and for drawing the rest of the neuron,
 against the landed netlists and results. Its figures were estimates by
 hand and one ngspice operating point; the runs that now cover each finding
-are named beside it, with the figures of the CI run of «RUN» at tt,
+are named beside it, with the figures of the CI run of commit 713ddad at tt,
 ss_cold and ff_hot.
 
 .. list-table::

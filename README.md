@@ -85,7 +85,7 @@ step of the pixel.
 
 The table below gives every figure of the specification, with the
 project's own rows. All come from one CI run of a clean clone on
-2026-12-26 («RUN», `signoff run` on every configuration in signoff/), at
+2026-12-26 (commit 713ddad, `signoff run` on every configuration in signoff/), at
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot
 (ff, 1.98 V, 85 C, passives low), with the weight at 1 and the leak off.
 The synapse, the membrane and the comparator are drawn, and every bench
@@ -151,7 +151,7 @@ bench, with a 1 uA source in place of the synapse.
 | rate error at w I, worst of w = 0.5 at 100 nA and w = 2 at 2.5 uA | ±4 % | +1.44 % | +1.31 % | +2.07 % | weight_conversion | extracted core | after |
 | rate error at w = 2, 5 uA (10 uA on the membrane) | ±4 % | -2.74 % | -3.21 % | -3.03 % | weight_conversion | extracted core | after |
 | rate error against (w I - I_L) at 1 uA, WEIGHT 11, LEAK 111 set before release | ±4 % | -0.08 % | -0.11 % | -0.08 % | mode_calibration | extracted core | after |
-| effective leak against LEAK * 10 nA, worst of LEAK 001 and 111 | ±15 % | +7.0 % | +5.6 % | +9.2 % | leak_rate | extracted core | before |
+| effective leak against LEAK * 10 nA, worst of LEAK 001 and 111 | ±15 % | +7.2 % | +5.5 % | +10.4 % | leak_rate | extracted core | before |
 | leak with LEAK = 000 | 0.1 nA | 0.005 nA | 0.005 nA | 0.014 nA | leak | schematic |  |
 | leak cell load on VMEM | 10 fF | 5.7 fF | 5.7 fF | 5.7 fF | leak | schematic |  |
 | spikes in 200 us at 50 nA, LEAK 111 | 0 | 0 | 0 | 0 | leak_threshold | extracted core | before |
@@ -184,7 +184,13 @@ synapse's and the transfer bench's crossing tables predate the weight
 slices; the one-shot's and the membrane's were run with the faster
 one-shot.
 
-«CITIME»
+The whole CI (`.ci/run` on a clean clone with an empty HOME, commit
+713ddad) took 1357 s (23 minutes) on the eight cores of this machine,
+ending SIGNOFF OPEN for the neuron, the membrane and the comparator and
+SIGNOFF PASS for the synapse. The tables hold its figures. signoff starts
+the benches in the order of their rows, so the rows of the longest
+whole-neuron benches stand first among the project's own, and the
+transfer and leak decks, which hold no logic, solve with KLU.
 
 doc/datasheet.rst gives the same figures as a datasheet, with the model's
 parameters, the calibration logic's results, the response to a pixel step
