@@ -597,13 +597,8 @@ module alkif_cal_tb;
   // After DONE the clock stops and the configuration changes, then reset
   // comes with the clock still stopped
   task automatic stopped_clock_case(input real error_pct);
-    logic [127:0] expected;
+    model_case(error_pct);
     case_name = {"stopped clock ", error_text(error_pct)};
-    enter_reset();
-    set_error(error_pct);
-    expected = expected_outcomes();
-    release_reset(1'b0);
-    judge_search(expected, 8000, "model");
 
     clock_running = 1'b0;
     #(3.0 * CLOCK_NS);
