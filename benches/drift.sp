@@ -3,9 +3,14 @@
 * drift.sp   Calibrated rate after a change of supply and temperature
 *------------------------------------------------------------------------------
 * The corner gives the process and passives only. The logic calibrates at
-* -40 C and 1.62 V, and the neuron then runs at 85 C and 1.98 V with that
+* -40 C and vdd_cold, and the neuron then runs at 85 C and vdd_hot with that
 * code held; the second pair of runs does the reverse. With the code held
 * the pixel gives 100 nA, then 1 uA, then 5 uA.
+
+* The analog operating point is solved once, and the logic settles at the
+* start of the transient. At ss with the passives low the analog point and
+* the logic's outputs otherwise take turns without end.
+.option noopalter=1
 
 .include ../spice/alkif_neuron.spice
 .include fixture.spice
@@ -42,8 +47,9 @@ bcode0 code0_d 0 v = hold * bit0 * vdd + (1 - hold) * v(fsm_code0)
 
 * pixel sink, sensed for the post script
 .param level1 = 1u level2 = 1u level3 = 1u
+.param tlevel2 = 70u tlevel3 = 78u
 vpix   iin pixs 0
-ipix   pixs 0 pwl(0 {level1} 70u {level1} 70.1u {level2} 78u {level2} 78.1u {level3})
+ipix   pixs 0 pwl(0 {level1} {tlevel2} {level1} {tlevel2 + 0.1u} {level2} {tlevel3} {level2} {tlevel3 + 0.1u} {level3})
 
 * reset from the bench through 50 ohm
 .param trelease = 100n
@@ -59,17 +65,22 @@ set wr_singlescale
 set wr_vecnames
 save v(spike) v(rst_a) v(done_a) v(fail_a) v(code5_d) v(code4_d) v(code3_d) v(code2_d) v(code1_d) v(code0_d) i(vpix)
 
+* supply at each temperature limit
+set vdd_cold = 1.62
+set vdd_hot  = 1.98
+
 foreach limit 1 2
   * calibrate at this limit
   if $limit = 1
     set side = cold
-    alterparam vdd = 1.62
-    set half = 0.81
+    set supply = $vdd_cold
+    set other = $vdd_hot
   else
     set side = hot
-    alterparam vdd = 1.98
-    set half = 0.99
+    set supply = $vdd_hot
+    set other = $vdd_cold
   end
+  alterparam vdd = $supply
   alterparam hold = 0
   alterparam level1 = 1u
   alterparam level2 = 1u
@@ -91,19 +102,16 @@ foreach limit 1 2
   meas tran held2 find v(code2_d) at=17.9u
   meas tran held1 find v(code1_d) at=17.9u
   meas tran held0 find v(code0_d) at=17.9u
-  let b5 = held5 gt $half
-  let b4 = held4 gt $half
-  let b3 = held3 gt $half
-  let b2 = held2 gt $half
-  let b1 = held1 gt $half
-  let b0 = held0 gt $half
+  let half = $supply / 2
+  let b5 = held5 gt half
+  let b4 = held4 gt half
+  let b3 = held3 gt half
+  let b2 = held2 gt half
+  let b1 = held1 gt half
+  let b0 = held0 gt half
 
-  * run at the other limit with the code held
-  if $limit = 1
-    alterparam vdd = 1.98
-  else
-    alterparam vdd = 1.62
-  end
+  * run at the other limit with the code held, 100 nA first
+  alterparam vdd = $other
   alterparam hold = 1
   alterparam bit5 = $&b5
   alterparam bit4 = $&b4
@@ -112,8 +120,8 @@ foreach limit 1 2
   alterparam bit1 = $&b1
   alterparam bit0 = $&b0
   alterparam level1 = 100n
-  alterparam level2 = 1u
-  alterparam level3 = 5u
+  alterparam level2 = 100n
+  alterparam level3 = 100n
   alterparam vmem0 = 0
   reset
   if $limit = 1
@@ -121,8 +129,22 @@ foreach limit 1 2
   else
     option temp = -40
   end
-  tran 1n 82u 0 2n
+  tran 1n 70u 0 2n
   wrdata drift_run_{$side}.txt v(spike) v(code5_d) v(code4_d) v(code3_d) v(code2_d) v(code1_d) v(code0_d) i(vpix)
+
+  * then 1 uA and 5 uA in a run of their own. Steps of 2 ns let some
+  * periods at 5 uA read up to 1.7 ns short, because the comparator's first
+  * stage then lags too little, so this run takes 1 ns steps.
+  alterparam level1 = 1u
+  alterparam level2 = 5u
+  alterparam level3 = 5u
+  alterparam tlevel2 = 8u
+  alterparam tlevel3 = 1
+  reset
+  tran 1n 12u 0 1n
+  wrdata drift_fast_{$side}.txt v(spike) v(code5_d) v(code4_d) v(code3_d) v(code2_d) v(code1_d) v(code0_d) i(vpix)
+  alterparam tlevel2 = 70u
+  alterparam tlevel3 = 78u
 end
 .endc
 .end

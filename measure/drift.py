@@ -4,9 +4,10 @@
 """Rate error with a trim code found at the other supply and temperature limit.
 
 Reads from $SIGNOFF_DIR (or the folder given) the tables of benches/drift.sp.
-drift_cal_LIMIT.txt holds the calibration at one limit (cold: -40 C, 1.62 V;
-hot: 85 C, 1.98 V), and drift_run_LIMIT.txt the run at the other limit with
-that code held and the pixel stepping through its levels.
+drift_cal_LIMIT.txt holds the calibration at one limit (cold: -40 C; hot:
+85 C), and drift_run_LIMIT.txt and drift_fast_LIMIT.txt the runs at the
+other limit with that code held, the first at 100 nA and the second at
+1 uA, then 5 uA.
 """
 
 import sys
@@ -28,13 +29,16 @@ def calibration(path):
     return final_code(table, path)
 
 
-def held_run(path, code):
-    """[(level label, rate, error %)] of a run with `code` held."""
-    table = sr.read_table(path)
-    held = final_code(table, path)
-    if held != code:
-        raise sr.MeasurementError(f"{path}: code {held} held, {code} found")
-    return level_errors(table, path)
+def held_run(paths, code):
+    """[(level label, rate, error %)] of the runs with `code` held."""
+    found = []
+    for path in paths:
+        table = sr.read_table(path)
+        held = final_code(table, path)
+        if held != code:
+            raise sr.MeasurementError(f"{path}: code {held} held, {code} found")
+        found += level_errors(table, path)
+    return found
 
 
 def figures(folder):
@@ -42,7 +46,8 @@ def figures(folder):
     for limit in LIMITS:
         code = calibration(folder / f"drift_cal_{limit}.txt")
         values[f"code_{limit}"] = code
-        for name, rate, error in held_run(folder / f"drift_run_{limit}.txt", code):
+        runs = (folder / f"drift_run_{limit}.txt", folder / f"drift_fast_{limit}.txt")
+        for name, rate, error in held_run(runs, code):
             values[f"rate_{name}_{OTHER[limit]}_hz"] = rate
             values[f"error_{name}_{OTHER[limit]}_pct"] = error
             errors.append(error)

@@ -47,11 +47,19 @@ def test_drift_missing_table_fails(tmp_path):
     assert drift.main([str(tmp_path)]) == 1
 
 
+def test_drift_missing_fast_run_fails(tmp_path):
+    for path in (CASES / "drift").glob("*.txt"):
+        shutil.copy(path, tmp_path)
+    (tmp_path / "drift_fast_cold.txt").unlink()
+    with pytest.raises(MeasurementError, match="drift_fast_cold.txt"):
+        drift.figures(tmp_path)
+
+
 def test_drift_garbled_table_fails(tmp_path):
     for path in (CASES / "drift").glob("*.txt"):
         shutil.copy(path, tmp_path)
-    lines = (tmp_path / "drift_run_hot.txt").read_text().split("\n")
+    lines = (tmp_path / "drift_fast_hot.txt").read_text().split("\n")
     lines[40] = lines[40].replace("e-", "x-", 1)
-    (tmp_path / "drift_run_hot.txt").write_text("\n".join(lines))
+    (tmp_path / "drift_fast_hot.txt").write_text("\n".join(lines))
     with pytest.raises(MeasurementError, match="not a number"):
         drift.figures(tmp_path)

@@ -100,21 +100,23 @@ def drift_calibration(path, code, fail=False):
     }, 18e-6)
 
 
-def drift_run(path, code, gains):
-    """Pixel at 100 nA, 1 uA and 5 uA with rates off by `gains`."""
-    plan = [(0.0, 58e-6, 0.1e-6), (58.1e-6, 66e-6, 1e-6), (66.1e-6, 70e-6, 5e-6)]
+def drift_run(path, code, plan, gains):
+    """Pixel levels of `plan` with rates off by `gains`."""
     current, spikes = [], []
     for (begin, end, level), gain in zip(plan, gains):
         current += [(begin, level), (end, level)]
         spikes += [s for s in train(begin + 0.4e-6, 1 / (gain * level * 1e12), 400) if s < end]
-    write(path, {"v(spike)": pulses(spikes), **code_columns(code), "i(vpix)": current}, 70e-6)
+    write(path, {"v(spike)": pulses(spikes), **code_columns(code), "i(vpix)": current}, plan[-1][1])
 
 
 def drift_case(name, cold, hot):
-    """Each limit: (code found, code held, rate gains, FAIL at the end)."""
+    """Each limit: (code found, code held, rate gains, FAIL at the end).
+    The held code runs at 100 nA in one table, at 1 uA and 5 uA in another."""
     for limit, (found, held, gains, fail) in (("cold", cold), ("hot", hot)):
         drift_calibration(HERE / name / f"drift_cal_{limit}.txt", found, fail)
-        drift_run(HERE / name / f"drift_run_{limit}.txt", held, gains)
+        drift_run(HERE / name / f"drift_run_{limit}.txt", held, [(0.0, 58e-6, 0.1e-6)], gains[:1])
+        drift_run(HERE / name / f"drift_fast_{limit}.txt", held, [(0.0, 8e-6, 1e-6), (8.1e-6, 12e-6, 5e-6)],
+                  gains[1:])
 
 
 # worst in the second run and positive, then in the first run and negative
