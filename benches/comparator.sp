@@ -85,13 +85,16 @@ foreach level 375m 500m 621m
 * Ramps from 0 V at the slopes of 100 nA, 2 uA and 5 uA on 2 pF
 *------------------------------------------------------------------------------
 
+* Each ramp runs 50 mV past the threshold, beyond the largest trip offset of
+* the crossings (+32 mV at fs, 85 C, 1.62 V).
+
   foreach rate 100n 2u 5u
     let slope = $rate / 2p
-    let tpeak = 10n + ($level + 0.02) / slope
+    let tpeak = 10n + ($level + 0.05) / slope
     let tdrop = tpeak + 100n
     let tzero = tdrop + 1n
     let tstop = tzero + 200n
-    let vpeak = $level + 0.02
+    let vpeak = $level + 0.05
     let tkick = tzero + 150n
     set peak = "$&tpeak"
     set drop = "$&tdrop"

@@ -707,7 +707,15 @@ proc draw_membrane {} {
 # their contact rows do not line up (licon.2).
 set comparator_axis_x   40.98   ;# pair, loads and the x riser
 set comparator_pair_y   -5.16   ;# rings 0.5 um below the tail row, N-wells merged
-set comparator_load_y   -11.76  ;# ring gap to the pair's N-well as to a P row
+set comparator_load_y   -12.76  ;# ring gap to the pair's N-well as to a P row
+
+# pair unit (one of two fingers), loads, second stage and its P load
+set comparator_pair_l   0.45
+set comparator_load_w   6
+set comparator_load_l   0.75
+set comparator_m6_w     2
+set comparator_m6_l     0.5
+set comparator_m6_nf    5
 
 # pair row, left to right, A = M1 and B = M2
 set comparator_pair_row {DUMMY_PL M1A M2A M2B M1B DUMMY_PR}
@@ -719,10 +727,10 @@ set comparator_tail_row {
 }
 
 # M5 and M8 beside the loads, offsets from the axis
-set comparator_m5_dx 3.22
-set comparator_m8_dx 5.32
-set comparator_m5_w  2.6
-set comparator_m7_x  49.0       ;# N-well joined to the pair's
+set comparator_m5_dx 3.47
+set comparator_m8_dx 5.57
+set comparator_m5_w  1.8
+set comparator_m7_x  49.9       ;# N-well joined to the pair's
 
 # metal2 tracks over the pair row, offsets from its centre. INN lies on the
 # side away from the loads, so that the y riser does not cross it.
@@ -732,7 +740,7 @@ set comparator_pair_track {INN 2.32 tail 1.05 x 0.35 y -0.35 INP -2.32}
 set comparator_row_track {VDD -0.6 drain 0.6}
 
 # metal3 risers
-set comparator_riser {VDD 34.22 tail 38.56 x 40.98 y 42.6 M6_VBP 56.0 M6_VDD 58.0}
+set comparator_riser {VDD 34.22 tail 38.56 x 40.98 y 42.6 M6_VBP 52.5 M6_VDD 54.5}
 
 #------------------------------------------------------------------------------
 # Helpers
@@ -823,16 +831,17 @@ proc comparator_params {device w l nf} {
 # Cell
 #------------------------------------------------------------------------------
 
-# P unit strips alternate from VDD on the left at a 1.29 um pitch, and the
-# odd ones take the row's drain track. Returns the row's right edge.
-proc comparator_p_row {name fingers left y} {
+# P unit strips alternate from VDD on the left at a pitch of L + 0.29 um,
+# and the odd ones take the row's drain track. Returns the row's right edge.
+proc comparator_p_row {name fingers left y {w 2} {l 1}} {
     global comparator_row_track
     array set track $comparator_row_track
-    set unit  [comparator_params pfet_01v8_lvt 2 1 $fingers]
-    set width [expr {1.29 * $fingers + 1.14}]
+    set unit  [comparator_params pfet_01v8_lvt $w $l $fingers]
+    set pitch [expr {$l + 0.29}]
+    set width [expr {$pitch * $fingers + 1.14}]
     comparator_place sky130_fd_pr__pfet_01v8_lvt $name $unit [expr {$left + $width / 2}] $y
     for {set strip 0} {$strip <= $fingers} {incr strip} {
-        set sx [expr {$left + 0.57 + 1.29 * $strip}]
+        set sx [expr {$left + 0.57 + $pitch * $strip}]
         if {$strip % 2 == 0} {
             comparator_via1 $sx [expr {$y + $track(VDD)}]
         } else {
@@ -845,7 +854,8 @@ proc comparator_p_row {name fingers left y} {
 proc draw_comparator {} {
     global comparator_axis_x comparator_pair_y comparator_load_y
     global comparator_pair_row comparator_tail_row comparator_m5_dx comparator_m8_dx
-    global comparator_m5_w comparator_m7_x
+    global comparator_m5_w comparator_m7_x comparator_pair_l comparator_load_w comparator_load_l
+    global comparator_m6_w comparator_m6_l comparator_m6_nf
     global comparator_pair_track comparator_row_track comparator_riser
 
     load comparator
@@ -860,16 +870,24 @@ proc draw_comparator {} {
     set yl $comparator_load_y
     set ys [expr {$yl + 0.6}]          ;# M5 and M8
     set y_track [expr {$yl - 1.4}]     ;# load drain to M5 gate
-    set vss_y [expr {$yl - 2.785}]     ;# bottom side of the load ring
+    set vss_y [expr {$yl - $comparator_load_w / 2.0 - 0.785}]   ;# bottom side of the load ring
     set b_y [expr {$ys + 0.75}]
     set yc [expr {$b_y - $row_track(drain)}]   ;# M7 and M6 row
 
     # w is a finger's width in the generator
-    set pair   [comparator_params pfet_01v8_lvt 4 0.35 2]
+    set pair   [comparator_params pfet_01v8_lvt 4 $comparator_pair_l 2]
     set driver [comparator_params pfet_01v8_lvt 2 0.35 1]
-    set load   [comparator_params nfet_01v8 4 0.5 1]
-    set stage  [comparator_params nfet_01v8 $comparator_m5_w 0.15 1]
+    set load   [comparator_params nfet_01v8_lvt $comparator_load_w $comparator_load_l 1]
+    set stage  [comparator_params nfet_01v8_lvt $comparator_m5_w 0.15 1]
     set output [comparator_params nfet_01v8 0.42 0.15 1]
+
+    # pair strip pitch and unit pitch; load strip offset, half width and
+    # gate contact level
+    set strip  [expr {$comparator_pair_l + 0.29}]
+    set unit   [expr {2 * $strip + 1.14}]
+    set ls     [expr {$comparator_load_l / 2 + 0.145}]
+    set lh     [expr {$comparator_load_l / 2 + 0.715}]
+    set lg     [expr {$comparator_load_w / 2.0 + 0.16}]
 
     #--------------------------------------------------------------------------
     # Tail: 30 P units in one row over the pair
@@ -895,14 +913,15 @@ proc draw_comparator {} {
     set last [expr {[llength $comparator_pair_row] - 1}]
     for {set index 0} {$index <= $last} {incr index} {
         set name [lindex $comparator_pair_row $index]
-        set x [expr {$xa + ($index - $last / 2.0) * 2.42}]
+        set x [expr {$xa + ($index - $last / 2.0) * $unit}]
         comparator_place sky130_fd_pr__pfet_01v8_lvt $name $pair $x $yp
-        set outer_left  [expr {$x - 0.64}]
-        set outer_right [expr {$x + 0.64}]
+        set outer_left  [expr {$x - $strip}]
+        set outer_right [expr {$x + $strip}]
 
         # gate bars on both ends of every unit keep the pair alike
-        comparator_paint metal1 [expr {$x - 0.475}] [expr {$yp + 2.16}] [expr {$x + 0.475}] [expr {$yp + 2.48}]
-        comparator_paint metal1 [expr {$x - 0.475}] [expr {$yp - 2.48}] [expr {$x + 0.475}] [expr {$yp - 2.16}]
+        set bar [expr {$strip / 2 + 0.155}]
+        comparator_paint metal1 [expr {$x - $bar}] [expr {$yp + 2.16}] [expr {$x + $bar}] [expr {$yp + 2.48}]
+        comparator_paint metal1 [expr {$x - $bar}] [expr {$yp - 2.48}] [expr {$x + $bar}] [expr {$yp - 2.16}]
         switch -glob $name {
             M1* {
                 comparator_via1 $outer_left  [expr {$yp + $pair_track(tail)}]
@@ -918,20 +937,20 @@ proc draw_comparator {} {
             }
             DUMMY* {
                 # strips and gates shorted and taken up to the ring
-                comparator_paint metal1 [expr {$x - 0.755}] [expr {$yp + 1.7}] [expr {$x + 0.755}] [expr {$yp + 2.48}]
+                comparator_paint metal1 [expr {$x - $strip - 0.115}] [expr {$yp + 1.7}] [expr {$x + $strip + 0.115}] [expr {$yp + 2.48}]
                 comparator_paint metal1 [expr {$x - 0.2}] [expr {$yp + 2.48}] [expr {$x + 0.2}] [expr {$yp + 2.9}]
             }
         }
     }
-    set m1_left  [expr {$xa - 1.5 * 2.42}]
-    set m1_right [expr {$xa + 1.5 * 2.42}]
-    set m2_left  [expr {$xa - 0.5 * 2.42}]
-    set m2_right [expr {$xa + 0.5 * 2.42}]
-    set pair_left  [expr {$xa - 3 * 2.42}]
-    set pair_right [expr {$xa + 3 * 2.42}]
+    set m1_left  [expr {$xa - 1.5 * $unit}]
+    set m1_right [expr {$xa + 1.5 * $unit}]
+    set m2_left  [expr {$xa - 0.5 * $unit}]
+    set m2_right [expr {$xa + 0.5 * $unit}]
+    set pair_left  [expr {$xa - 3 * $unit}]
+    set pair_right [expr {$xa + 3 * $unit}]
 
     # row tracks; y runs on to its riser
-    comparator_track [expr {$m1_left - 0.84}] [expr {$m1_right + 0.84}] [expr {$yp + $pair_track(tail)}]
+    comparator_track [expr {$m1_left - $strip - 0.2}] [expr {$m1_right + $strip + 0.2}] [expr {$yp + $pair_track(tail)}]
     comparator_track [expr {$m1_left - 0.2}] [expr {$m1_right + 0.2}] [expr {$yp + $pair_track(x)}]
     comparator_track [expr {$m2_left - 0.2}] [expr {$riser(y) + 0.3}] [expr {$yp + $pair_track(y)}]
     comparator_track [expr {$m1_left - 0.2}] [expr {$m1_right + 0.2}] [expr {$yp + $pair_track(INP)}]
@@ -946,26 +965,28 @@ proc draw_comparator {} {
     # Loads M3 and M4 side by side
     #--------------------------------------------------------------------------
 
-    set m3_x [expr {$xa - 0.965}]
-    set m4_x [expr {$xa + 0.965}]
-    comparator_place sky130_fd_pr__nfet_01v8 M3 $load $m3_x $yl
-    comparator_place sky130_fd_pr__nfet_01v8 M4 $load $m4_x $yl
+    set m3_x [expr {$xa - $lh}]
+    set m4_x [expr {$xa + $lh}]
+    comparator_place sky130_fd_pr__nfet_01v8_lvt M3 $load $m3_x $yl
+    comparator_place sky130_fd_pr__nfet_01v8_lvt M4 $load $m4_x $yl
 
     # gate bar x over both, M3's inner strip is its drain
-    comparator_paint metal1 [expr {$m3_x - 0.23}] [expr {$yl + 2.16}] [expr {$m4_x + 0.23}] [expr {$yl + 2.48}]
-    comparator_paint metal1 [expr {$m3_x + 0.28}] [expr {$yl + 1.9}] [expr {$m3_x + 0.51}] [expr {$yl + 2.2}]
-    comparator_via1 $xa [expr {$yl + 2.32}]
+    comparator_paint metal1 [expr {$m3_x - 0.23}] [expr {$yl + $lg}] [expr {$m4_x + 0.23}] [expr {$yl + $lg + 0.32}]
+    comparator_paint metal1 [expr {$m3_x + $ls - 0.115}] [expr {$yl + $lg - 0.26}] \
+        [expr {$m3_x + $ls + 0.115}] [expr {$yl + $lg + 0.04}]
+    comparator_via1 $xa [expr {$yl + $lg + 0.16}]
 
     # M4's inner strip is y
-    comparator_via1 [expr {$m4_x - 0.395}] $y_track
+    comparator_via1 [expr {$m4_x - $ls}] $y_track
 
     # sources to the ring sides
-    set ring_left  [expr {$m3_x - 0.965}]
-    set ring_right [expr {$m4_x + 0.965}]
-    comparator_paint metal1 [expr {$ring_left - 0.115}] [expr {$yl - 0.3}] [expr {$m3_x - 0.28}] [expr {$yl + 0.3}]
-    comparator_paint metal1 [expr {$m4_x + 0.28}] [expr {$yl - 0.3}] [expr {$ring_right + 0.115}] [expr {$yl + 0.3}]
-    comparator_ring $ring_left [expr {$yl - 2.785}] $ring_left [expr {$yl + 2.785}]
-    comparator_ring $ring_right [expr {$yl - 2.785}] $ring_right [expr {$yl + 2.785}]
+    set ring_left  [expr {$m3_x - $lh}]
+    set ring_right [expr {$m4_x + $lh}]
+    set ring_half  [expr {$comparator_load_w / 2.0 + 0.785}]
+    comparator_paint metal1 [expr {$ring_left - 0.115}] [expr {$yl - 0.3}] [expr {$m3_x - $ls + 0.115}] [expr {$yl + 0.3}]
+    comparator_paint metal1 [expr {$m4_x + $ls - 0.115}] [expr {$yl - 0.3}] [expr {$ring_right + 0.115}] [expr {$yl + 0.3}]
+    comparator_ring $ring_left [expr {$yl - $ring_half}] $ring_left [expr {$yl + $ring_half}]
+    comparator_ring $ring_right [expr {$yl - $ring_half}] $ring_right [expr {$yl + $ring_half}]
     comparator_ring $ring_left $vss_y $ring_right $vss_y 0.4
 
     #--------------------------------------------------------------------------
@@ -977,7 +998,7 @@ proc draw_comparator {} {
     set m8 [expr {$xa + $comparator_m8_dx}]
     set m5_gate [expr {$comparator_m5_w / 2 + 0.16}]
     set m5_ring [expr {$comparator_m5_w / 2 + 0.785}]
-    comparator_place sky130_fd_pr__nfet_01v8 M5 $stage $m5 $ys
+    comparator_place sky130_fd_pr__nfet_01v8_lvt M5 $stage $m5 $ys
     comparator_pad $m5 [expr {$ys + $m5_gate}] [expr {$ys + $m5_gate + 0.32}]
 
     # gate down over the ring to the y track, drain strip straight to b
@@ -997,7 +1018,7 @@ proc draw_comparator {} {
     comparator_ring [expr {$m8 - 0.79}] [expr {$ys - 0.995}] [expr {$m8 - 0.79}] [expr {$ys + 0.995}]
 
     # y track and VSS bus under the rings
-    comparator_track [expr {$m4_x - 0.595}] [expr {$m5 + 0.2}] $y_track
+    comparator_track [expr {$m4_x - $ls - 0.2}] [expr {$m5 + 0.2}] $y_track
     comparator_paint metal1 [expr {$ring_right - 0.115}] [expr {$vss_y - 0.115}] \
         [expr {$m8 - 0.79 + 0.115}] [expr {$vss_y + 0.115}]
     foreach side_x [list [expr {$m5 - 0.79}] [expr {$m8 - 0.79}]] {
@@ -1014,7 +1035,7 @@ proc draw_comparator {} {
     set m7 $comparator_m7_x
     set m6_left [expr {$m7 + 0.89}]
     comparator_place sky130_fd_pr__pfet_01v8_lvt M7 $driver $m7 $yc
-    set m6_right [comparator_p_row M6 15 $m6_left $yc]
+    set m6_right [comparator_p_row M6 $comparator_m6_nf $m6_left $yc $comparator_m6_w $comparator_m6_l]
     comparator_via1 [expr {$m7 + 0.32}] [expr {$yc + $row_track(VDD)}]
     comparator_via1 $m7 [expr {$yc + 1.32}]
     comparator_pad $m7 [expr {$yc - 1.475}] [expr {$yc - 1.155}]
@@ -1044,7 +1065,7 @@ proc draw_comparator {} {
     #--------------------------------------------------------------------------
 
     comparator_riser $riser(tail) $row_track(drain) [expr {$yp + $pair_track(tail)}]
-    comparator_riser $riser(x)    [expr {$yl + 2.32}] [expr {$yp + $pair_track(x)}]
+    comparator_riser $riser(x)    [expr {$yl + $lg + 0.16}] [expr {$yp + $pair_track(x)}]
     comparator_riser $riser(y)    $y_track [expr {$yp + $pair_track(y)}]
 
     # VBP and VDD of the M6 row from the tail row

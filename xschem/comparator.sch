@@ -34,7 +34,7 @@ C {devices/lab_pin.sym} 220 -630 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 220 -600 0 0 {name=l4 lab=VDD}
 T {30 P units, 30 uA: 38 uA at ff_hot inside the 40 uA budget} 260 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -450 0 0 {name=M1
-L=0.35
+L=0.45
 W=16
 nf=4
 mult=1
@@ -51,9 +51,9 @@ C {devices/lab_pin.sym} 220 -420 0 0 {name=l5 lab=x}
 C {devices/lab_pin.sym} 180 -450 0 0 {name=l6 lab=INP}
 C {devices/lab_pin.sym} 220 -480 0 0 {name=l7 lab=tail}
 C {devices/lab_pin.sym} 220 -450 0 0 {name=l8 lab=VDD}
-T {5.6 um2 a side for 6.5 mV of pair sigma at lvt's 10.9 mV um} 260 -470 0 0 0.25 0.25 {}
+T {7.2 um2 a side for 5.7 mV of pair sigma at lvt's 10.9 mV um} 260 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 600 -450 0 0 {name=M2
-L=0.35
+L=0.45
 W=16
 nf=4
 mult=1
@@ -70,10 +70,10 @@ C {devices/lab_pin.sym} 620 -420 0 0 {name=l9 lab=y}
 C {devices/lab_pin.sym} 580 -450 0 0 {name=l10 lab=INN}
 C {devices/lab_pin.sym} 620 -480 0 0 {name=l11 lab=tail}
 C {devices/lab_pin.sym} 620 -450 0 0 {name=l12 lab=VDD}
-T {short and wide for gm against the ramp lag; 18 fF on VMEM at tt} 660 -470 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 200 -300 0 0 {name=M3
-L=0.5
-W=4
+T {L = 0.45 lifts V_SG for headroom over x; shorter would leave the first stage too little gain, longer too slow a y} 660 -470 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 200 -300 0 0 {name=M3
+L=0.75
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -82,17 +82,17 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 -330 0 0 {name=l13 lab=x}
 C {devices/lab_pin.sym} 180 -300 0 0 {name=l14 lab=x}
 C {devices/lab_pin.sym} 220 -270 0 0 {name=l15 lab=VSS}
 C {devices/lab_pin.sym} 220 -300 0 0 {name=l16 lab=VSS}
-T {long loads: 2 um2 each adds 2 mV of sigma; x near 0.75 V keeps M1 saturated at 0.375 V in} 260 -320 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 600 -300 0 0 {name=M4
-L=0.5
-W=4
+T {lvt loads hold x near 0.57 V at ff, 85 C, so the pair stays saturated at 0.375 V in; 4.5 um2 against lvt's 5.5 mV um} 260 -320 0 0 0.25 0.25 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 600 -300 0 0 {name=M4
+L=0.75
+W=6
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -101,7 +101,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 620 -330 0 0 {name=l17 lab=y}
@@ -109,9 +109,9 @@ C {devices/lab_pin.sym} 580 -300 0 0 {name=l18 lab=x}
 C {devices/lab_pin.sym} 620 -270 0 0 {name=l19 lab=VSS}
 C {devices/lab_pin.sym} 620 -300 0 0 {name=l20 lab=VSS}
 T {second stage and output} 100 -200 0 0 0.25 0.25 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 -300 0 0 {name=M5
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1000 -300 0 0 {name=M5
 L=0.15
-W=2.6
+W=1.8
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -120,18 +120,18 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=nfet_01v8
+model=nfet_01v8_lvt
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1020 -330 0 0 {name=l21 lab=b}
 C {devices/lab_pin.sym} 980 -300 0 0 {name=l22 lab=y}
 C {devices/lab_pin.sym} 1020 -270 0 0 {name=l23 lab=VSS}
 C {devices/lab_pin.sym} 1020 -300 0 0 {name=l24 lab=VSS}
-T {short, so y stays light and its mismatch divides by the first-stage gain; 2.6 um trips b within 2 mV of balance at tt} 1060 -320 0 0 0.25 0.25 {}
+T {lvt like the loads, so y at the trip stays within 0.13 V of x and the saturated pair divides it by 15; short, so y stays light} 1060 -320 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1000 -450 0 0 {name=M6
-L=1
-W=30
-nf=15
+L=0.5
+W=10
+nf=5
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -146,7 +146,7 @@ C {devices/lab_pin.sym} 1020 -420 0 0 {name=l25 lab=b}
 C {devices/lab_pin.sym} 980 -450 0 0 {name=l26 lab=VBP}
 C {devices/lab_pin.sym} 1020 -480 0 0 {name=l27 lab=VDD}
 C {devices/lab_pin.sym} 1020 -450 0 0 {name=l28 lab=VDD}
-T {15 P units, drawn only while INP is above INN} 1060 -470 0 0 0.25 0.25 {}
+T {5 short P units: light b against the ramp lag, about 12 uA, drawn only while INP is above INN} 1060 -470 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 1400 -450 0 0 {name=M7
 L=0.35
 W=2
