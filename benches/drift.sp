@@ -110,7 +110,9 @@ foreach limit 1 2
   let b1 = held1 gt half
   let b0 = held0 gt half
 
-  * run at the other limit with the code held, 100 nA first
+  * run at the other limit with the code held, 100 nA first. Its 10 us
+  * periods read the same within 0.3 ns with 2 ns and 5 ns steps, so the
+  * longer step is taken.
   alterparam vdd = $other
   alterparam hold = 1
   alterparam bit5 = $&b5
@@ -129,7 +131,7 @@ foreach limit 1 2
   else
     option temp = -40
   end
-  tran 1n 70u 0 2n
+  tran 1n 70u 0 5n
   wrdata drift_run_{$side}.txt v(spike) v(code5_d) v(code4_d) v(code3_d) v(code2_d) v(code1_d) v(code0_d) i(vpix)
 
   * then 1 uA and 5 uA in a run of their own. Steps of 2 ns let some
