@@ -6,6 +6,12 @@
 * as the calibration current is switched in. The pixel gives 1 uA, 100 nA or
 * 5 uA before release and steps to 1 uA at 5 us, while it is parked.
 
+* The analog operating point is solved once, and the logic settles at the
+* start of the transient. At ss_cold the analog point and the logic's
+* outputs otherwise take turns, each analog pass falling back to a
+* transient operating point, for most of the run's time.
+.option noopalter=1
+
 .include ../spice/alkif_neuron.spice
 .include fixture.spice
 .include logic.spice

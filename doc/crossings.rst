@@ -67,11 +67,17 @@ synapse, trim DAC and bias tables come from one run of ``make crossings
 CROSS_JOBS=2`` on 2026-12-25 at 18:14 UTC. The other tables come from
 runs of the committed design later that day, with the comparator's
 16/0.35 pair and 4/0.5 loads, the 8 um pixel switch and the 18 um reset
-switch: input select at 19:01 UTC, transfer and comparator at 18:57 UTC
-(``make crossings CROSS_BENCHES="transfer
-signoff/comparator.toml:comparator" CROSS_JOBS=3``). The one-shot and
-membrane tables come from runs on 2026-12-26 at 03:03 and 03:11 UTC, with
-the one-shot's VBP width ramp and the membrane bench's shorter pulse. The column rows gives ``met`` or the rows missed.
+switch: input select at 19:01 UTC and transfer at 18:57 UTC (``make
+crossings CROSS_BENCHES="transfer signoff/comparator.toml:comparator"
+CROSS_JOBS=3``). The membrane table comes from a run on 2026-12-26 at
+03:11 UTC, with the
+membrane bench's shorter pulse. The comparator and one-shot tables come
+from runs on 2026-12-26 at 19:02 and 19:19 UTC, with the lvt-loaded
+comparator (16/0.45 pair, 6/0.75 lvt loads) and the one-shot's VBP width
+ramp (``make crossings CROSS_BENCHES="oneshot signoff/comparator.toml:comparator"``).
+The transfer table predates that comparator. The column rows gives
+``met``, the rows missed, or ``run failed`` where a measure of the bench
+failed.
 
 3. Results
 ==========
@@ -143,33 +149,34 @@ The pixel switch is 8/0.15 in two fingers. At 4/0.15 it dropped 51.3 and
 The one-shot bench is held to reset_width (1 to 2 ns) and
 oneshot_recovers. Its results are given in the following table.
 
-==============  ============  =========  ========  =================  ====
+==============  ============  =========  ========  =================  ==========
 crossing        rst_width_ns  recovered  td_2u_ns  oneshot_supply_ua  rows
-==============  ============  =========  ========  =================  ====
-tt              1.124         1          3.898     1.569              met
-ss_cold         1.235         1          4.213     0.9277             met
-ss_cold_rc_low  1.236         1          4.106     1.219              met
-ss_hot_low      1.157         1          4.265     1.146              met
-ff_hot_low      1.161         1          3.235     2.229              met
-ff_hot_rc_high  1.515         1          3.849     3.897              met
-sf_cold_low     1.152         1          3.839     1.042              met
-sf_cold_high    1.019         1          3.621     1.6                met
-sf_hot_low      1.038         1          3.908     1.332              met
-sf_hot_high     1.196         1          4.107     2.379              met
-fs_cold_low     1.226         1          3.823     1.022              met
-fs_cold_high    1.211         1          3.849     1.719              met
-fs_hot_low      1.269         1          3.591     1.639              met
-fs_hot_high     1.578         1          4.022     2.818              met
-==============  ============  =========  ========  =================  ====
+==============  ============  =========  ========  =================  ==========
+tt              1.146         1          3.536     1.455              met
+ss_cold         1.269         1          3.924     0.9384             met
+ss_cold_rc_low  1.279         1          3.878     1.161              met
+ss_hot_low      1.186         1          4.069     1.091              met
+ff_hot_low      1.197         1          3.346     2.241              met
+ff_hot_rc_high  1.56          1          3.687     3.751              met
+sf_cold_low     1.165         1          3.467     1.03               met
+sf_cold_high    1.054         1          3.127     1.549              met
+sf_hot_low      1.067         1          3.675     1.258              met
+sf_hot_high     1.216         1          3.685     2.331              met
+fs_cold_low     1.231         1          3.477     1.014              run failed
+fs_cold_high    1.241         1          3.353     1.703              run failed
+fs_hot_low      1.258         1          3.362     1.554              run failed
+fs_hot_high     1.563         1          3.756     2.713              run failed
+==============  ============  =========  ========  =================  ==========
 
-The reset pulse spans 1.019 ns (sf_cold_high) to 1.578 ns (fs_hot_high).
+The reset pulse spans 1.054 ns (sf_cold_high) to 1.563 ns (fs_hot_high).
 Its width ramp is charged from VBP, a direct copy of IBIAS, and read at a
 trip that rises with VDD, so the ramp shortens where a low supply slows
-the gates (section 4). In an earlier run, on a comparator with a positive trip offset (+4.8 to
-+12.6 mV at ss_hot_low and the fs crossings), COMP fell after each reset
-with VTH at 0 V, the re-fire section saw one or two pulses in its window,
-its sixth-edge measure failed and those runs failed. The re-fire test
-holds only while the comparator's offset is negative.
+the gates (section 4). The four fs runs fail in the re-fire section, which
+sets VTH to 0 V so that COMP stays high through the reset. At fs the
+comparator's trip offset is +7 to +14 mV, and with its pair near a common
+mode of 0 V COMP falls after each reset, so the sixth pulse of that
+section never comes and its measure fails. Their reset width and recovery
+are met, as above.
 
 3.4 Trim DAC
 ------------
@@ -305,27 +312,57 @@ results are given in the following table.
 ==============  ======  ================  ==================  ==============  ===================  =========  ====
 crossing        lag_ns  delay_2u_500m_ns  delay_100n_621m_ns  offset_500m_mv  tail_margin_621m_mv  supply_ua  rows
 ==============  ======  ================  ==================  ==============  ===================  =========  ====
-tt              3.07    2.459             3.07                -1.837          531.4                32.46      met
-ss_cold         3.3     2.457             3.3                 1.425           225.3                30.99      met
-ss_cold_rc_low  3.3     2.457             3.3                 1.425           225.3                30.99      met
-ss_hot_low      3.66    2.625             3.66                -0.279          353.4                32.98      met
-ff_hot_low      2.61    1.891             2.61                -9.598          505.3                38         met
-ff_hot_rc_high  2.72    2.135             2.72                -8.827          822.5                37.28      met
-sf_cold_low     2.8     2.31              2.8                 -0.9164         197.5                31.57      met
-sf_cold_high    2.67    2.344             2.67                -1.702          506.9                33.46      met
-sf_hot_low      3.1     2.548             3.1                 -2.638          329                  33.32      met
-sf_hot_high     3.08    2.65              3.08                -3.502          640                  34.71      met
-fs_cold_low     2.92    2.173             2.92                0.7132          411.5                30.3       met
-fs_cold_high    2.99    2.336             2.99                -0.5325         729.3                31.5       met
-fs_hot_low      2.64    2.115             2.64                -7.329          520.1                48.99      met
-fs_hot_high     2.84    2.124             2.84                -8.555          840.4                48.62      met
+tt              2.4     2.096             2.4                 5.11            456.3                31.96      met
+ss_cold         2.75    2.141             2.75                7.76            159.9                30.52      met
+ss_cold_rc_low  2.75    2.141             2.75                7.76            159.9                30.52      met
+ss_hot_low      3.09    2.451             3.09                7.774           287.7                32.34      met
+ff_hot_low      2.2     1.922             2.2                 0.8934          431.2                33.07      met
+ff_hot_rc_high  2.1     1.907             2.1                 -0.4022         741.5                34.64      met
+sf_cold_low     2.26    1.928             2.26                4.106           127.8                31.05      met
+sf_cold_high    1.96    1.813             1.96                3.266           429.4                33.06      met
+sf_hot_low      2.58    2.293             2.58                3.195           257.8                32.8       met
+sf_hot_high     2.41    2.219             2.41                2.386           562.6                34.28      met
+fs_cold_low     2.27    1.845             2.27                8.842           339.9                29.41      met
+fs_cold_high    2.14    1.823             2.14                7.413           651.4                30.93      met
+fs_hot_low      2.24    1.746             2.24                13.81           458.9                34.81      met
+fs_hot_high     2.32    1.858             2.32                9.211           770.2                36.06      met
 ==============  ======  ================  ==================  ==============  ===================  =========  ====
 
-comparator_lag is met at every crossing on the schematic, with 3.66 ns at
-ss_hot_low. The drawn comparator lags more (4.82 ns at tt, extracted),
-which signoff/pending lists. The supply current reaches 49.0 uA at
-fs_hot_low, above the comparator's 40 uA share of the power budget, and
-stays listed too.
+comparator_lag is met at every crossing on the schematic, with 3.09 ns at
+ss_hot_low. The drawn comparator lags more (4.29 ns at ss_cold,
+extracted), which signoff/pending lists. The offset at 0.375 V reaches
++31.9 mV at fs_hot_low, and the supply current 36.1 uA at fs_hot_high,
+within the comparator's 40 uA share of the power budget.
+
+3.9 Calibrated gain held over temperature
+----------------------------------------
+
+The drift deck (benches/drift.sp) lets the logic calibrate at one end of
+both supply and temperature and then holds that code at the other end,
+reading 100 nA, 1 uA and 5 uA, and then does the reverse. It is not one of
+the crossing benches above. benches/drift_passives.py runs it at a process
+corner with chosen passives at both pairs of limits: -40 C, 1.62 V with
+85 C, 1.98 V, and -40 C, 1.98 V with 85 C, 1.62 V. Two of these runs are
+sign-off rows (drift_rate_ff_rc_high, ff with passives high, and
+drift_rate_ss_rc_low, ss with passives low; README and datasheet give
+their figures). The run at fs with typical passives was made outside CI
+(``python3 benches/drift_passives.py fs typical`` with the extracted core
+of the sign-off run, 2026-12-26, 15 minutes), with the figures below,
+error against 1 MHz/uA in percent.
+
+==========================  ====  ======  =====  =====
+Code found at, read at      Code  100 nA  1 uA   5 uA
+==========================  ====  ======  =====  =====
+-40 C 1.62 V, 85 C 1.98 V   19    +2.01   +1.10  -0.51
+85 C 1.98 V, -40 C 1.62 V   18    +2.30   +1.69  -0.06
+-40 C 1.98 V, 85 C 1.62 V   19    +0.51   +0.86  -0.87
+85 C 1.62 V, -40 C 1.98 V   16    +4.27   +3.66  +1.97
+==========================  ====  ======  =====  =====
+
+The last line misses ±4 %. At fs the comparator's trip still moves up to
+23 mV with temperature at low codes (DC sweeps of the schematic), where
+the other corners keep it within 3.3 mV, and a code found hot leaves the
+threshold high when the die is cold.
 
 4. Misses and mends
 ===================
@@ -375,6 +412,20 @@ following table.
      - Open, listed in signoff/pending with the synapse's gain flatness.
    * - Comparator
      - fs_hot_low, fs_hot_high
-     - supply 49.0 uA (budget 40 uA)
-     - Not traced yet.
+     - supply 49.0 uA (budget 40 uA) with the nfet_01v8 loads
+     - Not traced.
+     - Gone with the lvt-loaded comparator, which draws 36.1 uA at worst
+       there.
+   * - One-shot
+     - the four fs crossings
+     - re-fire section: the sixth pulse never comes, so its measure fails
+     - With VTH at 0 V and a trip offset of +7 to +14 mV, COMP falls after
+       each reset.
+     - Open, listed in signoff/pending. reset_width and oneshot_recovers
+       are met there.
+   * - Neuron
+     - fs, 85 C, 1.62 V to -40 C, 1.98 V
+     - drift: +4.27 % at 100 nA with the code found hot
+     - The comparator's trip moves up to 23 mV with temperature at fs
+       and low codes.
      - Open, listed in signoff/pending.

@@ -678,3 +678,115 @@ the fix that was kept. Figures name the bench and corner that gave them.
    longest whole-neuron benches first, because it starts benches in the
    order of their rows.
 
+
+13. Calibrated gain over temperature
+====================================
+
+13.1 Trip moving with temperature at fast corners
+   A code found at -40 C with ff transistors and high passives read
+   +4.53 % (calibrated at 1.62 V, run at 85 C and 1.98 V) and +5.89 %
+   (calibrated at 1.98 V, run at 85 C and 1.62 V) at 100 nA, against ±4 %
+   (drift_ff_rc_high, extracted core). The drift bench held only one pair
+   of limits at each corner's own passives, so it had not shown this. At
+   the low codes that high passives call for, the 16/0.35 input pair ran
+   in triode at 85 C (V_SD 113 mV against a V_DSAT of 180 mV at ff,
+   1.62 V, code 10), because the nfet_01v8 diode loads held x near
+   0.69 V while the pair's V_SG fell. The first stage's gain then fell
+   from about 6 to 1.5, and the second stage's trip, 23 to 40 mV below x,
+   moved the static trip from -3.8 mV at -40 C to -20.6 mV at 85 C (DC
+   sweep with the bias cell, schematic). The kit's fs corner moved it by
+   up to 32 mV.
+
+13.2 Attempts on the comparator
+   Each attempt was run as DC trip sweeps of a copy of the schematic at
+   tt, ss, ff, sf and fs, both temperature limits and both supplies, codes
+   0 to 63, with the comparator bench at the three corners and the offset
+   bench at 30 seeds.
+
+   - M5 as a long copy of the loads at their current density, so that y
+     at the trip equals x: the trip moved at most 1.6 mV anywhere, fs
+     included, but b was then a high-resistance node and the lag read 6.1
+     to 7.6 ns on the schematic.
+   - M5 compared with a copy gated by x through a PMOS mirror, with an
+     output stage referred the same way: the short devices' drain
+     voltages differ, so the trip still moved 8 to 26 mV, and the supply
+     rose to 46 to 69 uA.
+   - lvt loads and an lvt M5 with the 16/0.35 pair kept the pair saturated
+     at ff but its gain near 6, so the trip moved 4.5 mV at ff and 23 mV
+     at fs. Loads of 4/0.5 lvt put the offset sigma at 11.2 mV, because
+     lvt's 5.5 mV um and the loads' weak inversion both count.
+   - The pair at L = 0.5 with 6/0.75 lvt loads and five 2/0.5 M6 units
+     held the trip within 2.7 mV, but the drawn cell lagged 4.30, 4.81
+     and 3.81 ns (comparator bench, extracted). The first stage's gain of
+     about 15 makes y a high-resistance node, and its 7.1 fF of extracted
+     wiring alone costs 1.35 ns at ss_cold.
+
+   Kept: a 16/0.45 pair, 6/0.75 lvt loads, an lvt M5 of 1.8/0.15 and M6 as
+   five 2/0.5 units. The trip moves at most 3.3 mV at any code over tt,
+   ss, ff and sf, and up to 23 mV at fs, code 0 (schematic). Extracted,
+   the lag reads 3.70, 4.29 and 3.25 ns at tt, ss_cold and ff_hot, the
+   offset sigma 6.24 mV and the supply at most 35.6 uA. The lost charge
+   from 2 uA to 10 uA rises from 31.9 to 34.5 fC to 35.1 to 37.3 fC
+   (oneshot bench), because the slower y adds about 0.25 ns at 10 uA.
+
+13.3 Drift runs that never left the operating point
+   At ss with low passives the drift deck's operating point ran for over
+   half an hour without the first calibration starting: the analog point
+   failed, fell back to a transient one, and the logic's outputs then
+   started the next round. The deck now sets noopalter, as
+   mode_calibration does (12.5).
+
+13.4 Periods at 5 uA read short with 2 ns steps
+   With the new comparator the drift run at ff, high passives, 85 C and
+   1.98 V read 5 uA periods of 200.6 to 201.1 ns and 202.5 ns in turn, so
+   the measurement's 0.2 % agreement failed. The same run with 1 ns or
+   0.5 ns steps gives 202.56 ns in every period, and the committed
+   comparator shows the same fault less often (3 periods of 35 read
+   1.6 ns short). A 2 ns step over the trip lets gear integration damp the
+   first stage's lag. The drift deck now reads 1 uA and 5 uA in a run of
+   their own with 1 ns steps, where 1 ns over the whole held run would
+   nearly double it (timepoints of the same runs). Its 100 nA run takes
+   5 ns steps, because its 10 us periods read the same within 0.3 ns with
+   2, 5 and 10 ns steps. The other whole-neuron decks keep 2 ns steps, and
+   their 0.2 % agreement still rejects a window that holds a short
+   period.
+
+13.5 One-shot re-fire at fs
+   The one-shot bench's re-fire section (VTH at 0 V) fails at the four fs
+   crossings (make crossings): with the trip offset at +7 to +14 mV there
+   and the pair without headroom at a common mode of 0 V, COMP falls after
+   each reset and the sixth pulse never comes. VTH at -50 mV did not keep
+   COMP high either. The reset width and the recovery hold there, and the
+   sign-off corners pass the section; the miss is listed.
+
+13.6 Sign-off time-outs with every core busy
+   The first clean-clone CI run with the crossed drift benches took over
+   an hour on the eight cores of this machine and timed out the transfer
+   bench at every corner, the drift bench at every corner and startup at
+   ss_cold. A whole-neuron deck ran about twice as long there as alone
+   (startup at tt: the same time for the committed and the new comparator
+   run side by side, and half of its time in CI; the transfer bench's
+   first three runs at tt side by side likewise). signoff/alkif.toml then
+   set patience = 2, and the drift
+   deck's 100 nA run took 5 ns steps (13.4). CI failed on that commit in
+   the alkif configuration after 75 minutes; the part of its output that
+   was kept does not name the row. In a clean-clone run of the same commit
+   startup at ss_cold ran 35 minutes against 14 at the other corners: its
+   log held 24 transient operating points over its three runs, the same
+   loop as 12.5 and 13.3. Alone its
+   first run took 4.5 minutes with the committed comparator and did not
+   finish its operating point in 5 minutes with the new one. The startup
+   deck now sets noopalter (11.9 minutes alone for its three runs, with
+   calibration in 14.2 to 14.8 us at code 7, no FAIL, and +1.03 to +1.04 %
+   at 1 uA, schematic core), and signoff/alkif.toml sets
+   patience = 3, since the transfer bench at ff_hot took 37 minutes there
+   against a time-out of 30.
+
+13.7 Code found hot at fs, read cold
+   With the kept comparator the drift deck at fs with typical passives
+   (benches/drift_passives.py, outside CI, extracted core) reads +4.27 %
+   at 100 nA and +3.66 % at 1 uA at -40 C and 1.98 V with the code found
+   at 85 C and 1.62 V, against ±4 %; the other three cases stay within
+   +2.30 %. The trip at fs still moves up to 23 mV at low codes (13.2), so
+   the threshold found hot is high when cold. The miss is listed
+   (crossing_drift_fs).
