@@ -335,7 +335,7 @@ extracted), which signoff/pending lists. The offset at 0.375 V reaches
 within the comparator's 40 uA share of the power budget.
 
 3.9 Calibrated gain held over temperature
-----------------------------------------
+-----------------------------------------
 
 The drift deck (benches/drift.sp) lets the logic calibrate at one end of
 both supply and temperature and then holds that code at the other end,

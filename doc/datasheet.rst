@@ -25,8 +25,12 @@ membrane. A 6-bit res_high_po string DAC trims the threshold by ±25 %.
 At start-up the calibration logic (alkif_cal, synthesisable SystemVerilog)
 switches a 2 uA bench current into the synapse, times four periods with a
 100 MHz bench clock and sets the trim code by successive approximation, so
-that the rate at 2 uA is 2 MHz. The gain then holds from 1.62 to 1.98 V and
-from -40 to 85 C. Two static modes then scale the calibrated gain: a
+that the rate at 2 uA is 2 MHz. The gain then holds within ±4 % from 1.62
+to 1.98 V and from -40 to 85 C at the tt, ss and ff corners, with each
+corner's own passives and, at ss and ff, with the passives of the other
+extreme (drift benches, section 4). At the kit's skewed fs corner a code
+found at 85 C and 1.62 V reads +4.3 % at 100 nA at -40 C and 1.98 V, which
+misses ±4 % (drift bench at fs, outside CI, section 12). Two static modes then scale the calibrated gain: a
 synaptic weight of 0.5 to 2 on the mirror's output and a leak of 0 to 70 nA
 on the membrane (section 6).
 
@@ -101,7 +105,9 @@ The analog top level alkif_neuron has the pins below.
      - membrane leak of LEAK * 10 nA, 0 to 70 nA, LEAK2 the MSB (section 6)
    * - SPIKE
      - output
-     - one pulse of about 1.3 ns a period, full swing
+     - one pulse of about 1.3 ns a period, full swing into one kit gate
+       input (the testbenches load it with one sky130_fd_sc_hd__inv_1);
+       buffer a longer line beside the cell
 
 The calibration logic alkif_cal has the ports below.
 
@@ -205,7 +211,7 @@ capacitors low).
 4. Electrical characteristics
 =============================
 
-Every figure below comes from one CI run of a clean clone (commit 713ddad,
+Every figure below comes from one CI run of a clean clone (commit 75a863b,
 2026-12-26), `signoff run` on the configuration signoff/alkif.toml, with the
 weight at 1 and the leak off, unless its row names another run. Netlist gives what the bench simulates: extracted where it
 holds only drawn cells (synapse, membrane, comparator) extracted with
@@ -232,63 +238,79 @@ The first table gives the conversion, the main function of the cell.
      - Trim
    * - Rate error at 100 nA
      - ±4 %
-     - +1.18 %
-     - +1.13 %
-     - +1.85 %
+     - +0.66 %
+     - +1.42 %
+     - +2.27 %
      - conversion
      - extracted core
      - after
    * - Rate error at 1 uA, worst of two levels
      - ±4 %
-     - +0.64 %
-     - +0.73 %
-     - +0.60 %
+     - +0.16 %
+     - +1.04 %
+     - +1.02 %
      - conversion
      - extracted core
      - after
    * - Rate error at 5 uA
      - ±4 %
-     - -0.90 %
-     - -1.28 %
-     - -1.07 %
+     - -1.36 %
+     - -1.01 %
+     - -0.58 %
      - conversion
      - extracted core
      - after
    * - Rate error at 10 uA (stretch)
      - ±5 %
-     - -2.82 %
-     - -3.39 %
-     - -2.93 %
+     - -3.44 %
+     - -3.31 %
+     - -2.54 %
      - conversion
      - extracted core
      - after
    * - Rate error at 1 uA after calibration, worst
      - ±3 %
-     - +0.69 %
-     - +0.73 %
-     - +0.70 %
+     - +0.22 %
+     - +1.04 %
+     - +0.34 %
      - startup
      - extracted core
      - after
    * - Rate error at 5 uA, references after VDD
      - ±4 %
-     - -1.27 %
-     - -1.49 %
-     - -1.51 %
+     - -1.73 %
+     - -2.13 %
+     - -1.72 %
      - powerup
      - extracted core
      - after
    * - Rate error with the code found at the other supply and temperature limit, worst
      - ±4 %
-     - +1.46 %
-     - -1.25 %
-     - +1.85 %
+     - +1.70 %
+     - +2.37 %
+     - +1.52 %
      - drift
+     - extracted core
+     - after
+   * - The same at ff with passives high, both pairs of limits
+     - ±4 %
+     - +1.96 %
+     -
+     -
+     - drift_ff_rc_high
+     - extracted core
+     - after
+   * - The same at ss with passives low, both pairs of limits
+     - ±4 %
+     - +2.05 %
+     -
+     -
+     - drift_ss_rc_low
      - extracted core
      - after
    * - Rate error at 1 uA, code 32
      - ±10 %
-     - -7.11 %
+     - -8.14 %
      -
      -
      - transfer
@@ -296,26 +318,31 @@ The first table gives the conversion, the main function of the cell.
      - before
    * - Slowest code below 2 MHz at 2 uA
      - 5 %
-     - 25.2 %
-     - 33.2 %
-     - 15.7 %
+     - 25.7 %
+     - 33.9 %
+     - 16.1 %
      - transfer
      - extracted core
      - before
    * - Fastest code above 2 MHz at 2 uA
      - 5 %
-     - 22.8 %
-     - 9.3 %
-     - 45.3 %
+     - 20.4 %
+     - 7.5 %
+     - 36.7 %
      - transfer
      - extracted core
      - before
 
 The drift bench calibrates at -40 C and 1.62 V and runs with that code at
 85 C and 1.98 V, then the reverse, at the process and passives of each
-corner. The untrimmed rate at tt reads lower extracted than on the
-schematic, partly because the extraction counts the metal4 straps over the
-MIM's top plates as load on VMEM (section 12). Calibration removes it.
+corner. Two more drift benches cross transistors against passives, ff with
+resistors and capacitors high and ss with them low, each at both pairs of
+limits (-40 C, 1.62 V with 85 C, 1.98 V, and -40 C, 1.98 V with 85 C,
+1.62 V), and their figures stand in the tt column. The untrimmed rate at
+tt reads lower extracted than on the schematic, partly because the
+extraction counts the metal4 straps over the MIM's top plates as load on
+VMEM (section 12), and the comparator fires 5.2 mV above VTH at tt
+(section 10). Calibration removes both.
 
 The next table gives the synapse, the comparator, the one-shot and the
 membrane on their own benches.
@@ -398,7 +425,7 @@ membrane on their own benches.
      - before
    * - Sigma of comparator offset, 30 seeds
      - 9 mV
-     - 7.62 mV
+     - 6.24 mV
      -
      -
      - comparator_offset
@@ -406,25 +433,25 @@ membrane on their own benches.
      -
    * - Worst comparator lag past the trip
      - 4 ns
-     - 4.43 ns (open)
-     - 5.08 ns (open)
-     - 3.72 ns
+     - 3.70 ns
+     - 4.29 ns (open)
+     - 3.25 ns
      - comparator
      - extracted core
      -
    * - Comparator supply
      - 40 uA
-     - 32.4 uA
-     - 29.5 uA
-     - 38.7 uA
+     - 31.8 uA
+     - 29.0 uA
+     - 35.6 uA
      - comparator
      - extracted core
      -
    * - Reset width
      - 1 to 2 ns
-     - 1.09 ns
-     - 1.20 ns
-     - 1.45 ns
+     - 1.12 ns
+     - 1.24 ns
+     - 1.49 ns
      - oneshot
      - extracted core
      -
@@ -505,24 +532,24 @@ calibration current is switched in.
      - Trim
    * - Calibration time, worst of three pixels
      - 20 us
-     - 14.07 us
-     - 15.09 us
-     - 14.32 us
+     - 14.21 us
+     - 14.79 us
+     - 14.42 us
      - startup
      - extracted core
      - after
    * - Code found
      -
-     - 22
-     - 9
-     - 38
+     - 20
+     - 7
+     - 36
      - model
      - model
      - after
 
 A search that ends at code 0 runs four more periods. In the logic bench
 (model at its tt parameters) the longest calibration without FAIL, at an
-untrimmed error of -25 %, takes 18.07 us.
+untrimmed error of -25 %, takes 18.11 us.
 
 6. Synaptic weight and leak
 ===========================
@@ -601,33 +628,33 @@ The table below gives the rows of the modes, from the CI run of section 4.
      - before
    * - Rate error at w I, worst of w = 0.5 at 100 nA and w = 2 at 2.5 uA
      - ±4 %
-     - +1.44 %
-     - +1.31 %
-     - +2.07 %
+     - -1.54 %
+     - +1.60 %
+     - +1.82 %
      - weight_conversion
      - extracted core
      - after
    * - Rate error at w = 2, 5 uA (10 uA on the membrane)
      - ±4 %
-     - -2.74 %
-     - -3.21 %
-     - -3.03 %
+     - -3.34 %
+     - -3.13 %
+     - -3.34 %
      - weight_conversion
      - extracted core
      - after
    * - Rate error against (w I - I_L) at 1 uA, WEIGHT 11, LEAK 111 set before release
      - ±4 %
-     - -0.08 %
-     - -0.11 %
-     - -0.08 %
+     - -0.55 %
+     - +0.20 %
+     - -0.36 %
      - mode_calibration
      - extracted core
      - after
    * - Effective leak against LEAK * 10 nA, worst of LEAK 001 and 111
      - ±15 %
-     - +7.2 %
+     - +6.8 %
      - +5.5 %
-     - +10.4 %
+     - +9.5 %
      - leak_rate
      - extracted core
      - before
@@ -677,8 +704,8 @@ seeds at tt and give 3 sigma of the ratio error about its mean.
 The table below gives the first periods after a pixel step from 100 nA to
 5 uA at 60 us and back to 100 nA at 66 us, with 100 ns edges, after the
 calibration logic trimmed the neuron (`make step` at tt, extracted core,
-after trim, commit 75acdda, before the weight slices and the faster
-one-shot; not run since). Period 1 ends at the first spike after the
+after trim, commit 75acdda, before the weight slices, the faster
+one-shot and the lvt-loaded comparator; not run since). Period 1 ends at the first spike after the
 step and starts at the last spike before it, so it holds charge of both
 levels. Each error is the period's rate against 1 MHz/uA at the new level.
 
@@ -732,7 +759,7 @@ trim at code 32, not counting the input current.
      - Conditions
    * - Power from VDD, VREF and IBIAS
      - 150 uW
-     - 81.4 uW
+     - 80.9 uW
      - power
      - extracted core
      - code 32
@@ -779,9 +806,9 @@ below gives their placement and area.
      - 1635 um²
      - pass
    * - comparator
-     - tail row above the input pair (A B B A with dummies), loads, M5 and
-       M8 below it, M7 and M6 in a row beside M8
-     - 850 um²
+     - tail row above the input pair (A B B A with dummies), lvt loads, M5
+       and M8 below it, M7 and M6 in a row beside M8
+     - 782 um²
      - pass
 
 The other blocks (input_select, trim_dac, oneshot, bias, leak) and the
@@ -826,13 +853,13 @@ LEAK 111.
      - ff_hot
      - Bench
    * - C_m, whole VMEM node
-     - 2.118 pF
-     - 2.371 pF
-     - 1.885 pF
+     - 2.114 pF
+     - 2.373 pF
+     - 1.873 pF
      - vmem_cap
    * - g at 100 nA, 1 uA, 5 uA
-     - 1.0016, 1.0020, 1.0056
-     - 1.0021, 1.0043, 1.0042
+     - 1.0016, 1.0020, 1.0055
+     - 1.0021, 1.0042, 1.0042
      - 1.0088, 1.0017, 1.0051
      - synapse, output at mid-ramp
    * - Output at w = 0.5 and 2 over w times weight 1, at 1 uA
@@ -851,49 +878,49 @@ LEAK 111.
      - 0.3748, 0.4998, 0.6208
      - threshold
    * - V_os
-     - -1.83 mV
-     - +1.52 mV
-     - -9.32 mV
+     - +5.23 mV
+     - +7.84 mV
+     - -0.60 mV
      - firing, 30 nA
    * - V_0
-     - -9.96 mV
-     - -7.22 mV
-     - -12.21 mV
+     - -9.43 mV
+     - -6.89 mV
+     - -12.26 mV
      - firing
    * - t_d at 100 nA, 1 uA, 5 uA (ns)
-     - 5.34, 6.32, 5.16
-     - 6.62, 7.16, 5.74
-     - 4.96, 5.69, 5.25
+     - 2.57, 5.81, 5.11
+     - 6.28, 7.08, 5.87
+     - 4.91, 5.94, 5.13
      - firing
    * - Model rate at 1 uA, code 32
-     - 0.9257 MHz
-     - 0.8278 MHz
-     - 1.0510 MHz
+     - 0.9164 MHz
+     - 0.8178 MHz
+     - 1.0395 MHz
      - model
    * - Transistor rate at 1 uA, code 32
-     - 0.9288 MHz
-     - 0.8301 MHz
-     - 1.0549 MHz
+     - 0.9186 MHz
+     - 0.8199 MHz
+     - 1.0409 MHz
      - neuron_1u, extracted core
    * - Model against transistors (limit ±2 %)
-     - -0.33 %
-     - -0.27 %
-     - -0.36 %
+     - -0.23 %
+     - -0.26 %
+     - -0.13 %
      - model
    * - Model rate at 1 uA, code 32, WEIGHT 11, LEAK 111
-     - 1.7795 MHz
-     - 1.5905 MHz
-     - 2.0172 MHz
+     - 1.7615 MHz
+     - 1.5713 MHz
+     - 1.9958 MHz
      - model
    * - Transistor rate at 1 uA, code 32, WEIGHT 11, LEAK 111
-     - 1.7753 MHz
-     - 1.5881 MHz
-     - 2.0109 MHz
+     - 1.7560 MHz
+     - 1.5686 MHz
+     - 1.9850 MHz
      - neuron_1u, extracted core
    * - Model against transistors with the modes (limit ±2 %)
-     - +0.24 %
-     - +0.16 %
      - +0.31 %
+     - +0.17 %
+     - +0.55 %
      - model
 
 V_0 is taken from the ramp that follows a reset, extrapolated back to the
@@ -959,7 +986,7 @@ table below gives the results of the same CI run.
      - logic
    * - Checks made
      - at least 20
-     - 1002
+     - 1000
      - logic
    * - Outputs unknown after reset
      - 0
@@ -971,7 +998,7 @@ table below gives the results of the same CI run.
      - flow
    * - Worst hold slack, slow and fast
      - at least 0
-     - 0.161 ns
+     - 0.156 ns
      - flow
    * - Routing violations
      - 0
@@ -996,13 +1023,11 @@ signoff/pending, with the best figure reached.
      - Best figure
      - Reason
    * - comparator_lag
-     - 5.08 ns at ss_cold against 4 ns
-     - The larger input pair and long loads that bring the offset sigma to
-       7.62 mV load the first stage's output. The folded layout won back
-       0.3 to 0.5 ns, and what is left is coupling inside the devices at
-       the first stage's output and the second stage's input, so the row
-       needs another circuit there. Every attempt is recorded in the design
-       failures.
+     - 4.29 ns at ss_cold against 4 ns, met at tt and ff_hot
+     - The saturated input pair gives the first stage a gain near 15, so
+       that the trip holds over temperature, which makes its output a
+       high-resistance node. Its 7.1 fF of extracted wiring costs about
+       1.3 ns at ss_cold. Every attempt is recorded in the design failures.
    * - synapse_flatness_100n
      - 0.846 % against 0.4666 %
      - The mirror area that this needs breaks the 10 us start-up at
@@ -1017,8 +1042,8 @@ signoff/pending, with the best figure reached.
 Four block budgets are missed at the sign-off corners and listed in
 signoff/pending. The mirror gain at 100 nA lies 0.68 % above its 2 uA
 value at ff_hot against 0.5 % (synapse bench). The lost charge
-I_in * t_d changes by 31.9 to 34.5 fC from 2 uA to 10 uA against 20 fC
-at ss_cold, and by 12.8 to 13.8 fC from 2 uA to 5 uA against 12 fC
+I_in * t_d changes by 35.1 to 37.3 fC from 2 uA to 10 uA against 20 fC
+at ss_cold, and by 13.6 to 14.4 fC from 2 uA to 5 uA against 12 fC
 (oneshot bench), held mostly by the comparator's lag. A change from
 weight 1 to 2 at 1 uA settles the mirror output to 1 % in 0.94 to
 1.45 us against a period at 1 uA (synapse_weight bench). The flatness of
@@ -1026,5 +1051,11 @@ the charge per spike, which the first two feed, stays within its ±2 %
 system budget at those corners (transfer bench), and weight_conversion_10u
 is met. The crossing runs (`make crossings`, outside CI) miss two more,
 also listed: the charge per spike at 100 nA at fs, 85 C (-2.45 % against
-±2 %) and the comparator supply at fs, 85 C (49 uA against 40 uA). The
-reset width now holds 1 to 2 ns at every crossing.
+±2 %), and the one-shot bench's re-fire section at the four fs crossings,
+where the comparator's positive trip offset lets COMP fall after each
+reset. The reset width holds 1 to 2 ns at every crossing. The drift bench
+at fs with typical passives, also outside CI, reads +4.27 % at 100 nA and
++3.66 % at 1 uA at -40 C and 1.98 V with the code found at 85 C and
+1.62 V, against ±4 %, because the comparator's trip there still moves up to
+23 mV with temperature at low codes; the three other cases of that run
+stay within +2.30 %. It is listed too.

@@ -220,8 +220,8 @@ each finding are named beside it.
      - rows synapse_flatness_100n (listed) and synapse_flatness_5u
        (0.224 %, met), 30 seeds at tt; synapse_startup
 
-Three repairs followed the first landing. Each is given below with the run
-that now covers it.
+Four repairs followed landings. Each is given below with the run that now
+covers it.
 
 .. list-table::
    :header-rows: 1
@@ -247,12 +247,16 @@ that now covers it.
        periods, which must agree within 0.2 %.
      - conversion bench at every corner on the extracted core; the
        conversion measurement tests
+   * - A code found cold read +5.9 % at 100 nA hot, ff with high passives:
+       the pair ran in triode.
+     - lvt loads, a 16/0.45 pair and an lvt M5.
+     - rows drift_rate_ff_rc_high and drift_rate_ss_rc_low
 
 The fourth round (M1 to M5) read the plan for the synaptic weight and the
 leak (architecture, section 9) and for drawing the rest of the neuron,
 against the landed netlists and results. Its figures were estimates by
 hand and one ngspice operating point; the runs that now cover each finding
-are named beside it, with the figures of the CI run of commit 713ddad at tt,
+are named beside it, with the figures of the CI run of commit 75a863b at tt,
 ss_cold and ff_hot.
 
 .. list-table::
@@ -284,8 +288,8 @@ ss_cold and ff_hot.
      - One 2 um metal4 strap over a column of MIM contacts in each unit
        replaces the full metal4 plate, which frees 72 fF. The leak cell
        adds 5.7 fF.
-     - closed: C_m 2.118 pF at tt with the modes in place (model bench);
-       transfer_typical -7.11 % at tt, trim_reach_high 9.3 % at
+     - closed: C_m 2.114 pF at tt with the modes in place (model bench);
+       transfer_typical -8.14 % at tt, trim_reach_high 7.5 % at
        ss_cold (transfer bench, extracted core)
    * - M3
      - The dead-time budget did not add up at weight 2 and 5 uA: the
@@ -295,8 +299,8 @@ ss_cold and ff_hot.
      - Weight ratio within ±0.5 %, lost charge from 2 to 10 uA at most
        20 fC at ss_cold, the comparator folded and the one-shot made
        faster.
-     - weight_ratio +0.003 to +0.007 % (synapse_weight bench, extracted); weight_conversion_10u -2.74, -3.21 and -3.03 % at tt, ss_cold and ff_hot (weight_conversion bench, extracted core); the lost
-       charge reads 34.1 fC at ss_cold against 20 fC and stays listed, held mostly
+     - weight_ratio +0.003 to +0.007 % (synapse_weight bench, extracted); weight_conversion_10u -3.34, -3.13 and -3.34 % at tt, ss_cold and ff_hot (weight_conversion bench, extracted core); the lost
+       charge reads 37.3 fC at ss_cold against 20 fC and stays listed, held mostly
        by the comparator's lag (oneshot bench)
    * - M4
      - Two thermometer enables swapped change no count, so such a planted
@@ -312,5 +316,5 @@ ss_cold and ff_hot.
      - weight and leak are a select on the registered done flag, 01 and
        000 until done rises.
      - closed: logic bench, a configuration change with the clock stopped
-       and reset in a search with the modes set (logic_failures 0 of 1002
-       checks); mode_calibration -0.08 to -0.11 % with no FAIL; weight_conversion +1.31 to +2.07 %
+       and reset in a search with the modes set (logic_failures 0 of 1000
+       checks); mode_calibration -0.55 to +0.20 % with no FAIL; weight_conversion -1.54 to +1.82 %

@@ -554,7 +554,7 @@ the fix that was kept. Figures name the bench and corner that gave them.
 
 11.1 Width trip set by the pfet threshold
    The falling width ramp was read by an inverter whose pfet_01v8 could not
-   turn on until the ramp fell below VDD - |Vtp|. The trip moved from
+   turn on until the ramp fell a pfet threshold below VDD. The trip moved from
    0.58 V (sf, -40 C, 1.62 V) to 1.10 V (fs, 85 C, 1.98 V), so the ramp was
    longest where the gates were slowest and RST spanned 0.98 to 2.03 ns
    over the crossings.

@@ -32,7 +32,7 @@ C {devices/lab_pin.sym} 220 -570 0 0 {name=l1 lab=tail}
 C {devices/lab_pin.sym} 180 -600 0 0 {name=l2 lab=VBP}
 C {devices/lab_pin.sym} 220 -630 0 0 {name=l3 lab=VDD}
 C {devices/lab_pin.sym} 220 -600 0 0 {name=l4 lab=VDD}
-T {30 P units, 30 uA: 38 uA at ff_hot inside the 40 uA budget} 260 -620 0 0 0.25 0.25 {}
+T {30 P units, 30 uA: the comparator draws 35.6 uA at ff_hot, inside its 40 uA budget} 260 -620 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8_lvt.sym} 200 -450 0 0 {name=M1
 L=0.45
 W=16

@@ -85,7 +85,7 @@ step of the pixel.
 
 The table below gives every figure of the specification, with the
 project's own rows. All come from one CI run of a clean clone on
-2026-12-26 (commit 713ddad, `signoff run` on every configuration in signoff/), at
+2026-12-26 (commit 75a863b, `signoff run` on every configuration in signoff/), at
 tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot
 (ff, 1.98 V, 85 C, passives low), with the weight at 1 and the leak off.
 The synapse, the membrane and the comparator are drawn, and every bench
@@ -103,14 +103,16 @@ from the routed logic at the slow and fast corners of sky130hd.
 
 | Figure | Limit | tt | ss_cold | ff_hot | Bench | Netlist | Trim |
 |---|---|---|---|---|---|---|---|
-| rate error at 100 nA | ±4 % | +1.18 % | +1.13 % | +1.85 % | conversion | extracted core | after |
-| rate error at 1 uA, worst of two levels | ±4 % | +0.64 % | +0.73 % | +0.60 % | conversion | extracted core | after |
-| rate error at 5 uA | ±4 % | -0.90 % | -1.28 % | -1.07 % | conversion | extracted core | after |
-| rate error at 10 uA (stretch) | ±5 % | -2.82 % | -3.39 % | -2.93 % | conversion | extracted core | after |
-| calibration time, worst of three pixels | 20 us | 14.07 us | 15.09 us | 14.32 us | startup | extracted core | after |
-| rate error at 1 uA after calibration, worst | ±3 % | +0.69 % | +0.73 % | +0.70 % | startup | extracted core | after |
-| rate error at 5 uA, references after VDD | ±4 % | -1.27 % | -1.49 % | -1.51 % | powerup | extracted core | after |
-| rate error with the code found at the other supply and temperature limit, worst | ±4 % | +1.46 % | -1.25 % | +1.85 % | drift | extracted core | after |
+| rate error at 100 nA | ±4 % | +0.66 % | +1.42 % | +2.27 % | conversion | extracted core | after |
+| rate error at 1 uA, worst of two levels | ±4 % | +0.16 % | +1.04 % | +1.02 % | conversion | extracted core | after |
+| rate error at 5 uA | ±4 % | -1.36 % | -1.01 % | -0.58 % | conversion | extracted core | after |
+| rate error at 10 uA (stretch) | ±5 % | -3.44 % | -3.31 % | -2.54 % | conversion | extracted core | after |
+| calibration time, worst of three pixels | 20 us | 14.21 us | 14.79 us | 14.42 us | startup | extracted core | after |
+| rate error at 1 uA after calibration, worst | ±3 % | +0.22 % | +1.04 % | +0.34 % | startup | extracted core | after |
+| rate error at 5 uA, references after VDD | ±4 % | -1.73 % | -2.13 % | -1.72 % | powerup | extracted core | after |
+| rate error with the code found at the other supply and temperature limit, worst | ±4 % | +1.70 % | +2.37 % | +1.52 % | drift | extracted core | after |
+| the same at ff with passives high, both pairs of limits | ±4 % | +1.96 % |  |  | drift_ff_rc_high | extracted core | after |
+| the same at ss with passives low, both pairs of limits | ±4 % | +2.05 % |  |  | drift_ss_rc_low | extracted core | after |
 | worst mirror error, 100 nA to 10 uA, 0 to 0.7 V | 3 % | 0.70 % | 0.70 % | 0.89 % | synapse | extracted | before |
 | worst mirror error, 30 nA to 100 nA (stretch) | 3 % | 0.31 % | 0.30 % | 2.01 % | synapse | extracted | before |
 | least mirror V_SD at sf and fs, both limits | 100 mV | 122.9 mV |  |  | synapse_skew | extracted | before |
@@ -119,19 +121,19 @@ from the routed logic at the slow and fast corners of sky130hd.
 | sigma of mirror gain at 100 nA against 2 uA, 30 seeds | 0.4666 % | 0.846 % (missed) |  |  | mirror_flatness | extracted | before |
 | sigma of mirror gain at 5 uA against 2 uA, 30 seeds | 0.4666 % | 0.251 % |  |  | mirror_flatness | extracted | before |
 | mirror settling after supply ramp, 100 nA | 10 us | 5.60 us | 7.49 us | 7.41 us | synapse_startup | extracted | before |
-| rate error at 1 uA, code 32 | ±10 % | -7.11 % |  |  | transfer | extracted core | before |
-| slowest code below 2 MHz at 2 uA | 5 % | 25.2 % | 33.2 % | 15.7 % | transfer | extracted core | before |
-| fastest code above 2 MHz at 2 uA | 5 % | 22.8 % | 9.3 % | 45.3 % | transfer | extracted core | before |
-| power at 5 uA, clock stopped | 150 uW | 81.4 uW |  |  | power | extracted core | code 32 |
-| sigma of comparator offset, 30 seeds | 9 mV | 7.62 mV |  |  | comparator_offset | extracted core |  |
-| worst comparator lag past the trip | 4 ns | 4.43 ns (missed) | 5.08 ns (missed) | 3.72 ns | comparator | extracted core |  |
-| comparator supply | 40 uA | 32.4 uA | 29.5 uA | 38.7 uA | comparator | extracted core |  |
-| reset width | 1 to 2 ns | 1.09 ns | 1.20 ns | 1.45 ns | oneshot | extracted core |  |
+| rate error at 1 uA, code 32 | ±10 % | -8.14 % |  |  | transfer | extracted core | before |
+| slowest code below 2 MHz at 2 uA | 5 % | 25.7 % | 33.9 % | 16.1 % | transfer | extracted core | before |
+| fastest code above 2 MHz at 2 uA | 5 % | 20.4 % | 7.5 % | 36.7 % | transfer | extracted core | before |
+| power at 5 uA, clock stopped | 150 uW | 80.9 uW |  |  | power | extracted core | code 32 |
+| sigma of comparator offset, 30 seeds | 9 mV | 6.24 mV |  |  | comparator_offset | extracted core |  |
+| worst comparator lag past the trip | 4 ns | 3.70 ns | 4.29 ns (missed) | 3.25 ns | comparator | extracted core |  |
+| comparator supply | 40 uA | 31.8 uA | 29.0 uA | 35.6 uA | comparator | extracted core |  |
+| reset width | 1 to 2 ns | 1.12 ns | 1.24 ns | 1.49 ns | oneshot | extracted core |  |
 | VMEM left by reset with 10 uA flowing | ±2 mV | -0.70 mV | -0.49 mV | -0.94 mV | membrane | extracted |  |
 | input switch drop at 10 uA | 50 mV | 6.5 mV | 3.4 mV | 13.6 mV | input_select | schematic |  |
-| model rate against the transistors at 1 uA, code 32 | ±2 % | -0.33 % | -0.27 % | -0.36 % | model | model against extracted core | before |
+| model rate against the transistors at 1 uA, code 32 | ±2 % | -0.23 % | -0.26 % | -0.13 % | model | model against extracted core | before |
 | failed checks of the logic bench | 0 | 0 | | | logic | model and RTL | |
-| checks made by the logic bench | at least 20 | 1002 | | | logic | model and RTL | |
+| checks made by the logic bench | at least 20 | 1000 | | | logic | model and RTL | |
 | outputs unknown after reset in Icarus | 0 | 0 | | | logic_reset | RTL | |
 | worst setup slack, slow and fast, 5 % derate | at least 0 | 4.95 ns | | | flow | routed sky130hd | |
 | worst hold slack, slow and fast, 5 % derate | at least 0 | 0.156 ns | | | flow | routed sky130hd | |
@@ -148,49 +150,65 @@ bench, with a 1 uA source in place of the synapse.
 | leakage of the disabled slices 2 and 3 | 0.1 nA | 0.014 nA | 0.012 nA | 0.022 nA | synapse_weight | extracted | before |
 | ratio error at w = 0.5, mean ± 3 sigma of 30 seeds | ±3 % | -1.71 to +2.02 % |  |  | weight_matching | extracted | before |
 | ratio error at w = 2, mean ± 3 sigma of 30 seeds | ±3 % | -1.49 to +1.44 % |  |  | weight_matching | extracted | before |
-| rate error at w I, worst of w = 0.5 at 100 nA and w = 2 at 2.5 uA | ±4 % | +1.44 % | +1.31 % | +2.07 % | weight_conversion | extracted core | after |
-| rate error at w = 2, 5 uA (10 uA on the membrane) | ±4 % | -2.74 % | -3.21 % | -3.03 % | weight_conversion | extracted core | after |
-| rate error against (w I - I_L) at 1 uA, WEIGHT 11, LEAK 111 set before release | ±4 % | -0.08 % | -0.11 % | -0.08 % | mode_calibration | extracted core | after |
-| effective leak against LEAK * 10 nA, worst of LEAK 001 and 111 | ±15 % | +7.2 % | +5.5 % | +10.4 % | leak_rate | extracted core | before |
+| rate error at w I, worst of w = 0.5 at 100 nA and w = 2 at 2.5 uA | ±4 % | -1.54 % | +1.60 % | +1.82 % | weight_conversion | extracted core | after |
+| rate error at w = 2, 5 uA (10 uA on the membrane) | ±4 % | -3.34 % | -3.13 % | -3.34 % | weight_conversion | extracted core | after |
+| rate error against (w I - I_L) at 1 uA, WEIGHT 11, LEAK 111 set before release | ±4 % | -0.55 % | +0.20 % | -0.36 % | mode_calibration | extracted core | after |
+| effective leak against LEAK * 10 nA, worst of LEAK 001 and 111 | ±15 % | +6.8 % | +5.5 % | +9.5 % | leak_rate | extracted core | before |
 | leak with LEAK = 000 | 0.1 nA | 0.005 nA | 0.005 nA | 0.014 nA | leak | schematic |  |
 | leak cell load on VMEM | 10 fF | 5.7 fF | 5.7 fF | 5.7 fF | leak | schematic |  |
 | spikes in 200 us at 50 nA, LEAK 111 | 0 | 0 | 0 | 0 | leak_threshold | extracted core | before |
-| model rate against the transistors at 1 uA, code 32, WEIGHT 11, LEAK 111 | ±2 % | +0.24 % | +0.16 % | +0.31 % | model | model against extracted core | before |
+| model rate against the transistors at 1 uA, code 32, WEIGHT 11, LEAK 111 | ±2 % | +0.31 % | +0.17 % | +0.55 % | model | model against extracted core | before |
 
-The transfer bench runs untrimmed, and its rate at code 32 reads -7.11 %
+The transfer bench runs untrimmed, and its rate at code 32 reads -8.14 %
 at tt. Part of that is the membrane's extraction, which counts the metal4
 straps over the MIM's top plates as load on VMEM (38.8 to 40.5 fF beyond
 the MIM where the schematic gives 11 fF). With the weight slices and the
-leak cell in place the whole VMEM node is 2.118 pF at tt (model bench).
-Calibration removes a constant gain error, so the trimmed rows above carry
+leak cell in place the whole VMEM node is 2.114 pF at tt (model bench),
+and the comparator fires 5.2 mV above VTH there (V_os, model bench), about
+1 % of the threshold. Calibration removes a constant gain error, so the trimmed rows above carry
 it only through the reach of the trim.
 
 The project adds rows of its own: the one-shot firing again while the
 comparator stays high, a monotonic DAC at every corner and in 30 mismatch
-samples, the comparator's tail margin (226 mV at least), the input
+samples, the comparator's tail margin (161 mV at least), the input
 switch's leakage (0.014 nA at most), the bias current (2.19 uA at most),
 and calibration without FAIL for every pixel current, with the references
 arriving after VDD and with WEIGHT 11 and LEAK 111 set before release. The
 drift bench calibrates at -40 C and 1.62 V and runs with that code held at
 85 C and 1.98 V, then the reverse, at each process corner of the table, so
-its columns give the process and passives only. The synapse_skew bench
-runs once, so its figures stand in the tt column. It runs the synapse
+its columns give the process and passives only. Two more drift benches
+cross transistors against passives: ff with resistors and capacitors high,
+and ss with them low, each at both pairs of limits (-40 C, 1.62 V with
+85 C, 1.98 V, and -40 C, 1.98 V with 85 C, 1.62 V). They and the
+synapse_skew bench run once, so their figures stand in the tt column. It runs the synapse
 bench at the kit's sf and fs corners at both supply and temperature
 limits, because the self-bias moves with NMOS against PMOS threshold.
 
 Each block was also run at the crossings of the specification's ranges
 (`make crossings`, outside CI); doc/crossings.rst gives the tables. The
 synapse's and the transfer bench's crossing tables predate the weight
-slices; the one-shot's and the membrane's were run with the faster
-one-shot.
+slices, and the transfer bench's the lvt-loaded comparator; the
+one-shot's, the comparator's and the membrane's were run with the faster
+one-shot, the first two with the lvt-loaded comparator. The drift deck was
+also run at fs with typical passives, outside CI: a code found at 85 C and
+1.62 V reads +4.27 % at 100 nA at -40 C and 1.98 V, against ±4 %, which
+signoff/pending lists (doc/crossings.rst, section 3.9).
 
 The whole CI (`.ci/run` on a clean clone with an empty HOME, commit
-713ddad) took 1357 s (23 minutes) on the eight cores of this machine,
+75a863b) took 4691 s (78 minutes) on the eight cores of this machine,
 ending SIGNOFF OPEN for the neuron, the membrane and the comparator and
-SIGNOFF PASS for the synapse. The tables hold its figures. signoff starts
-the benches in the order of their rows, so the rows of the longest
-whole-neuron benches stand first among the project's own, and the
-transfer and leak decks, which hold no logic, solve with KLU.
+SIGNOFF PASS for the synapse. The tables hold its figures. That is well
+over the 30 minutes that CI aims at. The longest run, the transfer bench
+at ff_hot, took 37 minutes; the two crossed drift benches take 27 and 31
+minutes, each with two ngspice runs at once; and with every core busy each whole-neuron deck takes
+about twice as long as alone (the startup bench at tt: 9 minutes alone, 13
+in CI), so signoff/alkif.toml triples every time-out (patience = 3). Side
+by side on this machine, the startup bench at tt and the transfer bench's
+first three runs take the same time with the earlier comparator as with
+this one. signoff starts the benches in the order of their rows, so
+the rows of the longest whole-neuron benches stand first among the
+project's own, and the transfer and leak decks, which hold no logic,
+solve with KLU.
 
 doc/datasheet.rst gives the same figures as a datasheet, with the model's
 parameters, the calibration logic's results, the response to a pixel step
@@ -209,7 +227,7 @@ is given below.
 |---|---|---|---|---|
 | synapse | mirror in two rows of eight 6/12 units with dummies at the row ends, the input side and every weight slice centred on the array; cascodes in one row of twelve 12.5/1 half units with a dummy at each end, every group centred; six 20/0.5 headers in one row with a dummy at each end; slice decoder beside the headers; bias nfet in its own ptap ring | 6528 um² | pass | synapse_accuracy, met (0.89 % at ff_hot, weight 1) |
 | membrane | 2 x 2 MIM square, each top plate contacted by one 2 um metal4 strap over a column of MIM contacts, reset nfet at the VMEM corner | 1635 um² | pass | membrane_reset, met; membrane_load, open (extraction counts the straps over the MIM as load) |
-| comparator | tail row above the input pair (A B B A with dummies), loads, M5 and M8 below it, M7 and M6 in a row beside M8, so the first-stage output and the second stage's input stay short | 850 um² | pass | comparator_lag, open (4.49 to 5.10 ns against 4 ns) |
+| comparator | tail row above the input pair (A B B A with dummies), lvt loads, M5 and M8 below it, M7 and M6 in a row beside M8, so the first-stage output and the second stage's input stay short | 782 um² | pass | comparator_lag, open (3.26 to 4.31 ns against 4 ns, missed at ss_cold only) |
 
 ![Drawn core cells: synapse, membrane, comparator](doc/core_layout.png)
 
